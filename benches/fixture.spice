@@ -1,0 +1,65 @@
+* -----------------------------------------------------------------------------
+* fixture.spice : common bench around one toktally pixel
+* -----------------------------------------------------------------------------
+* The deck that includes this file drives gr_in, pd_in, read_in, write_in,
+* te_b_in and d0_in to d7_in, and hangs its photocurrent on sense.
+
+* supplies
+* Only vdd feeds the pixel. Every kit cell of the bench sits on vdd_bench,
+* so that the pixel's current is measured alone. The benches start from 0 V
+* on every node (uic), so the supplies and lines ramp up over 10 ns.
+vdd       vdd       0  pwl(0 0  10n {vdd})
+vdd_bench vdd_bench 0  pwl(0 0  10n {vdd})
+
+* reset level line
+vvc    vc_src 0  pwl(0 0  10n {vc})
+xrvc   vc_src vc 0  rppd w=0.5u l=1.7u b=0
+xcvc   vc     0     cap_cmim w=25.77u l=25.77u
+
+* threshold line
+vvref  vref_src 0  pwl(0 0  10n {vref})
+xrvref vref_src vref 0  rppd w=0.5u l=19.42u b=0
+xcvref vref     0       cap_cmim w=25.77u l=25.77u
+
+.include bias.spice
+
+* photodiode junction
+xpd   0 sense  dantenna w=5.13u l=5.13u
+
+* control inputs
+xbgr  gr    gr_in    vdd_bench 0  sg13g2_buf_1
+xbpd  pd    pd_in    vdd_bench 0  sg13g2_buf_1
+xbrd  read  read_in  vdd_bench 0  sg13g2_buf_1
+xbwr  write write_in vdd_bench 0  sg13g2_buf_1
+
+* columns
+* Kit tri-state buffers write, kit inverters read (q is the inverted bit),
+* and each column carries 150 fF.
+xwd0  bit0 d0_in te_b_in vdd_bench 0  sg13g2_ebufn_2
+xwd1  bit1 d1_in te_b_in vdd_bench 0  sg13g2_ebufn_2
+xwd2  bit2 d2_in te_b_in vdd_bench 0  sg13g2_ebufn_2
+xwd3  bit3 d3_in te_b_in vdd_bench 0  sg13g2_ebufn_2
+xwd4  bit4 d4_in te_b_in vdd_bench 0  sg13g2_ebufn_2
+xwd5  bit5 d5_in te_b_in vdd_bench 0  sg13g2_ebufn_2
+xwd6  bit6 d6_in te_b_in vdd_bench 0  sg13g2_ebufn_2
+xwd7  bit7 d7_in te_b_in vdd_bench 0  sg13g2_ebufn_2
+xcb0  bit0 0  cap_cmim w=9.95u l=9.95u
+xcb1  bit1 0  cap_cmim w=9.95u l=9.95u
+xcb2  bit2 0  cap_cmim w=9.95u l=9.95u
+xcb3  bit3 0  cap_cmim w=9.95u l=9.95u
+xcb4  bit4 0  cap_cmim w=9.95u l=9.95u
+xcb5  bit5 0  cap_cmim w=9.95u l=9.95u
+xcb6  bit6 0  cap_cmim w=9.95u l=9.95u
+xcb7  bit7 0  cap_cmim w=9.95u l=9.95u
+xrd0  q0 bit0 vdd_bench 0  sg13g2_inv_1
+xrd1  q1 bit1 vdd_bench 0  sg13g2_inv_1
+xrd2  q2 bit2 vdd_bench 0  sg13g2_inv_1
+xrd3  q3 bit3 vdd_bench 0  sg13g2_inv_1
+xrd4  q4 bit4 vdd_bench 0  sg13g2_inv_1
+xrd5  q5 bit5 vdd_bench 0  sg13g2_inv_1
+xrd6  q6 bit6 vdd_bench 0  sg13g2_inv_1
+xrd7  q7 bit7 vdd_bench 0  sg13g2_inv_1
+
+* pixel
+xdut  vdd 0 vc vref vbn sense gr pd read write
++     bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7  toktally_pixel

@@ -1,0 +1,39 @@
+* mismatch.sp : one mismatch sample counting across the 0x7F carry
+* -----------------------------------------------------------------------------
+* 0x7D is written through the columns, the pixel fires at about 1.1 MHz at
+* the slow corner for six spikes, and the count is read through the columns.
+
+.include ../spice/toktally_pixel.spice
+.include fixture.spice
+.include photocurrent.spice
+.include count.spice
+
+.param preload = 125
+.param iph     = {iph_1mhz}
+.param t_gr    = 200n
+.param t_stop  = 6.2u
+.param t_read  = 6.35u
+.param pd_on   = 0
+.param t_pd    = 1
+.csparam preload = {preload}
+
+iph   sense 0  pwl(0 0  {t_gr} 0  {t_gr + 1n} {iph}  {t_stop} {iph}  {t_stop + 1n} 0)
+
+.control
+save v(sense) v(vref) v(vdd) v(vdd_bench) v(xdut.spike)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+tran 1n 6.6u 0 2n uic
+
+let t_from = 200n
+let t_to   = 6.35u
+let tread  = 6.58u
+.include count.ctl
+
+let period_ns = 1e3 / rate_mhz
+echo "errors = $&miscount"
+echo "spikes = $&spike_count"
+echo "rate_mhz = $&rate_mhz"
+echo "period_ns = $&period_ns"
+.endc
+
+.end

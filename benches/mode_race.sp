@@ -1,0 +1,73 @@
+* mode_race.sp : gr fall or power_down rise placed around a spike
+* -----------------------------------------------------------------------------
+* A first run finds the threshold crossing of the first spike and the width
+* of its phase_w. The second run drops gr (which = 0) or raises power_down
+* (which = 1) edge seconds after that crossing. The count must move by 0 or
+* 1, agree with the spikes seen, and every phase_w must be full width.
+
+.include ../spice/toktally_pixel.spice
+.include fixture.spice
+.include photocurrent.spice
+.include count.spice
+
+.param edge    = 0
+.param which   = 0
+.param preload = 127
+.param iph     = {iph_5mhz}
+.param t_gr    = 200n
+.param t_event = 10u
+.param t_stop  = {t_event + which * 100n}
+.param t_pd    = t_event
+.param pd_on   = which
+.param t_read  = {t_event + 250n}
+.csparam preload = {preload}
+.csparam edge    = {edge}
+
+iph   sense 0  pwl(0 0  {t_gr} 0  {t_gr + 1n} {iph})
+
+.control
+save v(sense) v(vref) v(vdd) v(vdd_bench) v(xdut.spike) v(xdut.xrcm.phase_w)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+* undisturbed run
+tran 1n 600n 0 2n uic
+let half = 0.5 * vecmax(v(vdd))
+meas tran t_cross when v(sense)=v(vref) fall=1 td=250n
+meas tran w_rise when v(xdut.xrcm.phase_w)=$&half rise=1 td=$&t_cross
+meas tran w_fall when v(xdut.xrcm.phase_w)=$&half fall=1 td=$&w_rise
+let width_ns = (w_fall - w_rise) * 1e9
+
+* the same with the mode edge
+* Vectors stay with their run's plot, so shell variables carry them over.
+let t_event = t_cross + edge
+let t_end   = t_event + 420n
+set event_at = "$&t_event"
+set end_at   = "$&t_end"
+set nominal  = "$&width_ns"
+alterparam t_event = $event_at
+reset
+tran 1n $end_at 0 2n uic
+let t_event  = $event_at
+let width_ns = $nominal
+let half     = 0.5 * vecmax(v(vdd))
+
+let t_from = 200n
+let t_to   = t_event + 250n
+let tread  = t_event + 400n
+.include count.ctl
+let moves  = count - preload
+
+* every phase_w pulse, and the narrowest
+let pulse_wave  = v(xdut.xrcm.phase_w)
+let pulse_level = half
+.include pulses.ctl
+let phase_w_ns = pulse_narrowest * 1e9
+let runts      = phase_w_ns lt 0.8 * width_ns
+
+echo "errors = $&miscount"
+echo "moves = $&moves"
+echo "runts = $&runts"
+echo "phase_w_ns = $&phase_w_ns"
+echo "nominal_ns = $&width_ns"
+.endc
+
+.end

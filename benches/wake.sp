@@ -1,0 +1,58 @@
+* wake.sp : power-down release to a correct count, 20 mV of overdrive
+* -----------------------------------------------------------------------------
+* The bias line starts at 0 V with its generator off in power-down. With
+* power_down and gr high, a bench switch sets the node 20 mV below the
+* threshold and opens. power_down then falls; the time runs to the end of
+* the first spike, when the count has moved from the preload by one.
+
+.include ../spice/toktally_pixel.spice
+.include fixture.spice
+.include preload.spice
+
+.param preload  = 90
+.param t_gr     = 200n
+.param t_wake   = 400n
+.param t_stop   = 1.3u
+.param t_read   = 1.45u
+.csparam preload = {preload}
+
+* bench switch that sets the node
+vod     od 0  {vref - 0.02}
+vset    set_in 0  pwl(0 0  220n 0  220.1n {vdd}  370n {vdd}  370.1n 0)
+xbset   set   set_in vdd_bench 0  sg13g2_buf_1
+xiset   set_b set    vdd_bench 0  sg13g2_inv_1
+xswn    od set   sense 0          sg13_lv_nmos w=0.15u l=0.13u ng=1
+xswp    od set_b sense vdd_bench  sg13_lv_pmos w=0.15u l=0.13u ng=1
+
+vgr   gr_in    0  pwl(0 0  {t_gr} 0  {t_gr + 0.1n} {vdd}  {t_stop} {vdd}  {t_stop + 0.1n} 0)
+vpd   pd_in    0  pwl(0 {vdd}  {t_wake} {vdd}  {t_wake + 0.1n} 0)
+vwr   write_in 0  pwl(0 0  50n 0  50.1n {vdd}  130n {vdd}  130.1n 0)
+vteb  te_b_in  0  pwl(0 {vdd}  20n {vdd}  20.1n 0  160n 0  160.1n {vdd})
+vrd   read_in  0  pwl(0 0  {t_read} 0  {t_read + 0.1n} {vdd})
+iph   sense    0  0
+
+.control
+save v(vdd) v(vdd_bench) v(pd) v(vbn) v(sense) v(xdut.spike) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+tran 1n 1.6u 0 2n uic
+
+let half = 0.5 * vecmax(v(vdd))
+meas tran t_release when v(pd)=$&half fall=1
+meas tran t_counted when v(xdut.spike)=$&half fall=1 td=$&t_release
+let time_ns = (t_counted - t_release) * 1e9
+
+* bias line within 1% of where it ends
+let vbn_final = v(vbn)[length(v(vbn)) - 1]
+let vbn_near  = 0.99 * vbn_final
+meas tran t_settled when v(vbn)=$&vbn_near rise=1 td=$&t_release
+let settle_ns = (t_settled - t_release) * 1e9
+
+let expect = preload + 1
+let tread  = 1.58u
+.include readout.ctl
+let errors = count - expect
+echo "time_ns = $&time_ns"
+echo "settle_ns = $&settle_ns"
+echo "errors = $&errors"
+.endc
+
+.end

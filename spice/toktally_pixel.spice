@@ -1,0 +1,25 @@
+* -----------------------------------------------------------------------------
+* toktally_pixel.spice : self-resetting spiking pixel with 8-bit RCM
+* -----------------------------------------------------------------------------
+
+.subckt toktally_pixel vdd vss vc vref vbn sense gr power_down read write
++ bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7
+
+* front end
+xcmp  vdd vss sense vref vbn run run_b fire_raw          comparator
+xdec  vdd vss gr power_down fire_raw idle fire run run_b hold  mode_decode
+xrst  vdd vss vc sense fire hold spike idle               reset_chain
+
+* count
+xrcm  vdd vss spike read write bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7  rcm
+
+* wire estimates between blocks
+cw_fire_raw fire_raw vss 1f
+cw_fire     fire     vss 1f
+cw_run      run      vss 2f
+cw_run_b    run_b    vss 2f
+cw_hold     hold     vss 1f
+cw_idle     idle     vss 1f
+cw_spike    spike    vss 3f
+
+.ends toktally_pixel

@@ -1,0 +1,90 @@
+# -----------------------------------------------------------------------------
+# test_measure.py : known-answer tests of the benches' measurement code
+# -----------------------------------------------------------------------------
+import re
+import subprocess
+import unittest
+from pathlib import Path
+
+CASES = Path(__file__).resolve().parent / "cases"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def run_case(name):
+    """Run one case deck; return (figures, error lines)."""
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=CASES, capture_output=True, text=True, timeout=120)
+    text = done.stdout + done.stderr
+    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR|Fatal)\b", line)]
+    if done.returncode != 0:
+        errors.append(f"exit code {done.returncode}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                pass
+    return figures, errors
+
+
+class Count(unittest.TestCase):
+
+    def setUp(self):
+        self.figures, errors = run_case("count_case")
+        self.assertEqual(errors, [])
+
+    def test_spikes_in_window_only(self):
+        # the pulse that rises before the window and falls inside it is not one
+        self.assertEqual(self.figures["spikes"], 6)
+
+    def test_rate(self):
+        self.assertAlmostEqual(self.figures["rate_mhz"], 5.0, delta=0.05)
+
+    def test_count_wraps(self):
+        self.assertEqual(self.figures["count"], 2)
+        self.assertEqual(self.figures["miscount"], 0)
+
+    def test_width(self):
+        self.assertAlmostEqual(self.figures["narrowest_ns"], 10.1, delta=0.05)
+
+
+class Narrowest(unittest.TestCase):
+
+    def test_either_order(self):
+        figures, errors = run_case("narrowest_case")
+        self.assertEqual(errors, [])
+        self.assertEqual(figures["pulses"], 2)
+        self.assertAlmostEqual(figures["wide_first_ns"], 4.0, delta=0.05)
+        self.assertAlmostEqual(figures["narrow_first_ns"], 4.0, delta=0.05)
+
+
+class Readout(unittest.TestCase):
+
+    def test_word_and_wrong_bits(self):
+        figures, errors = run_case("readout_case")
+        self.assertEqual(errors, [])
+        self.assertEqual(figures["wrong_same"], 0)
+        self.assertEqual(figures["wrong_swapped"], 8)
+        self.assertEqual(figures["early_count"], 0x5A)
+
+
+class Excursion(unittest.TestCase):
+
+    def test_worst_in_either_order(self):
+        # 200 mV of 1.2 V; the 500 mV lift before the window is not counted
+        figures, errors = run_case("excursion_case")
+        self.assertEqual(errors, [])
+        self.assertAlmostEqual(figures["larger_first"], 16.67, delta=0.05)
+        self.assertAlmostEqual(figures["larger_second"], 16.67, delta=0.05)
+
+
+class Missing(unittest.TestCase):
+
+    def test_missing_column_fails(self):
+        _, errors = run_case("missing_case")
+        self.assertNotEqual(errors, [])
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -25,7 +25,9 @@ save v(sense) v(vref) v(vdd) v(vdd_bench) v(xdut.spike) v(xdut.xrst.reset_b) v(x
 + v(xdut.xrcm.xslice0.b) v(xdut.xrcm.xslice1.b) v(xdut.xrcm.xslice2.b) v(xdut.xrcm.xslice3.b)
 + v(xdut.xrcm.xslice4.b) v(xdut.xrcm.xslice5.b) v(xdut.xrcm.xslice6.b) v(xdut.xrcm.xslice7.b)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-tran 1n 2u 0 2n uic
+let t_end = 2u
+let t_max = 2n
+.include run.ctl
 
 let t_from = 200n
 let t_to   = 1.75u

@@ -22,7 +22,9 @@ iph   sense 0  pwl(0 0  {t_gr} 0  {t_gr + 1n} {iph}  {t_stop} {iph}  {t_stop + 1
 .control
 save v(sense) v(vref) v(vdd) v(vdd_bench) v(xdut.spike) v(xdut.xrst.reset_b)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-tran 1n 2u 0 2n uic
+let t_end = 2u
+let t_max = 2n
+.include run.ctl
 
 let t_from = 200n
 let t_to   = 1.75u

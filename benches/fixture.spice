@@ -6,18 +6,17 @@
 
 * supplies
 * Only vdd feeds the pixel. Every kit cell of the bench sits on vdd_bench,
-* so that the pixel's current is measured alone. The benches start from 0 V
-* on every node (uic), so the supplies and lines ramp up over 10 ns.
-vdd       vdd       0  pwl(0 0  10n {vdd})
-vdd_bench vdd_bench 0  pwl(0 0  10n {vdd})
+* so that the pixel's current is measured alone.
+vdd       vdd       0  {vdd}
+vdd_bench vdd_bench 0  {vdd}
 
 * reset level line
-vvc    vc_src 0  pwl(0 0  10n {vc})
+vvc    vc_src 0  {vc}
 xrvc   vc_src vc 0  rppd w=0.5u l=1.7u b=0
 xcvc   vc     0     cap_cmim w=25.77u l=25.77u
 
 * threshold line
-vvref  vref_src 0  pwl(0 0  10n {vref})
+vvref  vref_src 0  {vref}
 xrvref vref_src vref 0  rppd w=0.5u l=19.42u b=0
 xcvref vref     0       cap_cmim w=25.77u l=25.77u
 
@@ -34,7 +33,8 @@ xbwr  write write_in vdd_bench 0  sg13g2_buf_1
 
 * columns
 * Kit tri-state buffers write, kit inverters read (q is the inverted bit),
-* and each column carries 150 fF.
+* and each column carries 150 fF. Every deck drives the columns from t = 0,
+* because a floating column leaves the operating point without a solution.
 xwd0  bit0 d0_in te_b_in vdd_bench 0  sg13g2_ebufn_2
 xwd1  bit1 d1_in te_b_in vdd_bench 0  sg13g2_ebufn_2
 xwd2  bit2 d2_in te_b_in vdd_bench 0  sg13g2_ebufn_2
@@ -59,6 +59,26 @@ xrd4  q4 bit4 vdd_bench 0  sg13g2_inv_1
 xrd5  q5 bit5 vdd_bench 0  sg13g2_inv_1
 xrd6  q6 bit6 vdd_bench 0  sg13g2_inv_1
 xrd7  q7 bit7 vdd_bench 0  sg13g2_inv_1
+
+* start-up state
+* The latches and the mutex have no unique operating point, and a start from
+* 0 V on every node (uic) stops ngspice at some corners, so these nodes are
+* held for the operating point only. The count is random until written.
+.ic v(xdut.run)=0 v(xdut.run_b)={vdd} v(xdut.fire)=0 v(xdut.spike)=0 v(xdut.idle)={vdd}
+.ic v(xdut.xdec.side1)={vdd} v(xdut.xdec.side2)={vdd} v(xdut.xdec.grant)=0
+.ic v(xdut.xrst.q)=0 v(xdut.xrst.q_b)={vdd}
+.ic v(xdut.xrcm.phase_w)=0 v(xdut.xrcm.phase_a)={vdd} v(xdut.xrcm.hold)={vdd}
+.ic v(xdut.xrcm.xdriver.xw)=0 v(xdut.xrcm.xdriver.xa)={vdd}
+.ic v(xdut.xrcm.xslice0.b)=0 v(xdut.xrcm.xslice0.bn)={vdd} v(xdut.xrcm.xslice0.fb)=0 v(xdut.xrcm.xslice0.q)=0 v(xdut.xrcm.xslice0.a)=0
+.ic v(xdut.xrcm.xslice1.b)=0 v(xdut.xrcm.xslice1.bn)={vdd} v(xdut.xrcm.xslice1.fb)=0 v(xdut.xrcm.xslice1.q)=0 v(xdut.xrcm.xslice1.a)=0
+.ic v(xdut.xrcm.xslice2.b)=0 v(xdut.xrcm.xslice2.bn)={vdd} v(xdut.xrcm.xslice2.fb)=0 v(xdut.xrcm.xslice2.q)=0 v(xdut.xrcm.xslice2.a)=0
+.ic v(xdut.xrcm.xslice3.b)=0 v(xdut.xrcm.xslice3.bn)={vdd} v(xdut.xrcm.xslice3.fb)=0 v(xdut.xrcm.xslice3.q)=0 v(xdut.xrcm.xslice3.a)=0
+.ic v(xdut.xrcm.xslice4.b)=0 v(xdut.xrcm.xslice4.bn)={vdd} v(xdut.xrcm.xslice4.fb)=0 v(xdut.xrcm.xslice4.q)=0 v(xdut.xrcm.xslice4.a)=0
+.ic v(xdut.xrcm.xslice5.b)=0 v(xdut.xrcm.xslice5.bn)={vdd} v(xdut.xrcm.xslice5.fb)=0 v(xdut.xrcm.xslice5.q)=0 v(xdut.xrcm.xslice5.a)=0
+.ic v(xdut.xrcm.xslice6.b)=0 v(xdut.xrcm.xslice6.bn)={vdd} v(xdut.xrcm.xslice6.fb)=0 v(xdut.xrcm.xslice6.q)=0 v(xdut.xrcm.xslice6.a)=0
+.ic v(xdut.xrcm.xslice7.b)=0 v(xdut.xrcm.xslice7.bn)={vdd} v(xdut.xrcm.xslice7.fb)=0 v(xdut.xrcm.xslice7.q)=0 v(xdut.xrcm.xslice7.a)=0
+
+.csparam start_from_op = {vdd > 1.25}
 
 * pixel
 xdut  vdd 0 vc vref vbn sense gr pd read write

@@ -18,12 +18,14 @@ vdiode  sense_ref 0  {vref + 0.02}
 vgr   gr_in    0  pwl(0 0  100n 0  100.1n {vdd})
 vpd   pd_in    0  0
 vwr   write_in 0  0
-vteb  te_b_in  0  {vdd}
+vteb  te_b_in  0  0
 vrd   read_in  0  0
 
 .control
 save i(vforce) i(vdiode)
-tran 1n 1u 0 2n uic
+let t_end = 1u
+let t_max = 2n
+.include run.ctl
 meas tran i_node avg i(vforce) from=0.8u to=1u
 meas tran i_diode avg i(vdiode) from=0.8u to=1u
 let reset_pa = (i_node - i_diode) * 1e12

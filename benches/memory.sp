@@ -1,6 +1,6 @@
 * memory.sp : write and read 0x55, 0xAA, 0x00 and 0xFF through the columns
 * -----------------------------------------------------------------------------
-* Each word takes 450 ns: column drivers on from 20 to 160 ns, write from 50
+* Each word takes 450 ns: column drivers on from 0 to 160 ns, write from 50
 * to 130 ns, read from 200 to 420 ns, sampled at 410 ns. Every bit changes
 * between the first two words.
 
@@ -20,7 +20,7 @@ vd5 d5_in 0 pwl(0 0  {t_word} 0  {t_word + 0.1n} {vdd}  {2 * t_word} {vdd}  {2 *
 vd7 d7_in 0 pwl(0 0  {t_word} 0  {t_word + 0.1n} {vdd}  {2 * t_word} {vdd}  {2 * t_word + 0.1n} 0  {3 * t_word} 0  {3 * t_word + 0.1n} {vdd})
 
 * the same pulses in each word
-vteb  te_b_in  0  pulse({vdd} 0 20n 0.1n 0.1n 140n {t_word})
+vteb  te_b_in  0  pulse(0 {vdd} 160n 0.1n 0.1n 290n {t_word})
 vwr   write_in 0  pulse(0 {vdd} 50n 0.1n 0.1n 80n {t_word})
 vrd   read_in  0  pulse(0 {vdd} 200n 0.1n 0.1n 220n {t_word})
 vgr   gr_in    0  0
@@ -29,7 +29,9 @@ iph   sense    0  0
 
 .control
 save v(vdd_bench) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-tran 1n 1.8u 0 2n uic
+let t_end = 1.8u
+let t_max = 2n
+.include run.ctl
 
 let errors = 0
 let tread  = 410n

@@ -1,7 +1,7 @@
 * mismatch.sp : one mismatch sample counting across the 0x7F carry
 * -----------------------------------------------------------------------------
 * 0x7D is written through the columns, the pixel fires at about 1.1 MHz at
-* the slow corner for six spikes, and the count is read through the columns.
+* the slow corner for four spikes, and the count is read through the columns.
 
 .include ../spice/toktally_pixel.spice
 .include fixture.spice
@@ -11,8 +11,8 @@
 .param preload = 125
 .param iph     = {iph_1mhz}
 .param t_gr    = 200n
-.param t_stop  = 6.2u
-.param t_read  = 6.35u
+.param t_stop  = 4.2u
+.param t_read  = 4.35u
 .param pd_on   = 0
 .param t_pd    = 1
 .csparam preload = {preload}
@@ -22,11 +22,13 @@ iph   sense 0  pwl(0 0  {t_gr} 0  {t_gr + 1n} {iph}  {t_stop} {iph}  {t_stop + 1
 .control
 save v(sense) v(vref) v(vdd) v(vdd_bench) v(xdut.spike)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-tran 1n 6.6u 0 2n uic
+let t_end = 4.6u
+let t_max = 2n
+.include run.ctl
 
 let t_from = 200n
-let t_to   = 6.35u
-let tread  = 6.58u
+let t_to   = 4.35u
+let tread  = 4.58u
 .include count.ctl
 
 let period_ns = 1e3 / rate_mhz

@@ -1,8 +1,8 @@
 * mode_race.sp : gr fall or power_down rise placed around a spike
 * -----------------------------------------------------------------------------
-* A first run finds the threshold crossing of the first spike and the width
-* of its phase_w. The second run drops gr (which = 0) or raises power_down
-* (which = 1) edge seconds after that crossing. The count must move by 0 or
+* A first run finds the rising edge of the first spike and the width of its
+* phase_w. The second run drops gr (which = 0) or raises power_down
+* (which = 1) edge seconds after that edge. The count must move by 0 or
 * 1, agree with the spikes seen, and every phase_w must be full width.
 
 .include ../spice/toktally_pixel.spice
@@ -29,23 +29,27 @@ iph   sense 0  pwl(0 0  {t_gr} 0  {t_gr + 1n} {iph})
 save v(sense) v(vref) v(vdd) v(vdd_bench) v(xdut.spike) v(xdut.xrcm.phase_w)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 * undisturbed run
-tran 1n 600n 0 2n uic
+let t_end = 600n
+let t_max = 2n
+.include run.ctl
 let half = 0.5 * vecmax(v(vdd))
-meas tran t_cross when v(sense)=v(vref) fall=1 td=250n
-meas tran w_rise when v(xdut.xrcm.phase_w)=$&half rise=1 td=$&t_cross
+meas tran t_spike when v(xdut.spike)=$&half rise=1 td=250n
+meas tran w_rise when v(xdut.xrcm.phase_w)=$&half rise=1 td=$&t_spike
 meas tran w_fall when v(xdut.xrcm.phase_w)=$&half fall=1 td=$&w_rise
 let width_ns = (w_fall - w_rise) * 1e9
 
 * the same with the mode edge
 * Vectors stay with their run's plot, so shell variables carry them over.
-let t_event = t_cross + edge
+let t_event = t_spike + edge
 let t_end   = t_event + 420n
 set event_at = "$&t_event"
 set end_at   = "$&t_end"
 set nominal  = "$&width_ns"
 alterparam t_event = $event_at
 reset
-tran 1n $end_at 0 2n uic
+let t_end = $end_at
+let t_max = 2n
+.include run.ctl
 let t_event  = $event_at
 let width_ns = $nominal
 let half     = 0.5 * vecmax(v(vdd))

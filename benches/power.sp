@@ -20,7 +20,9 @@ iph   sense 0  pwl(0 0  {t_gr} 0  {t_gr + 1n} {iph}  {t_stop} {iph}  {t_stop + 1
 
 .control
 save v(vdd) v(vc) v(xdut.spike) i(vdd) i(vvc)
-tran 1n 5.0u 0 2n uic
+let t_end = 5.0u
+let t_max = 2n
+.include run.ctl
 
 let t_from = 200n
 let t_to   = 5.0u

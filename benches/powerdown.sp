@@ -23,7 +23,7 @@ vd5 d5_in 0 pwl(0 {vdd}  200n {vdd}  200.1n 0)
 vd6 d6_in 0 0
 vd7 d7_in 0 pwl(0 {vdd}  200n {vdd}  200.1n 0)
 
-vteb  te_b_in  0  pwl(0 {vdd}  20n {vdd}  20.1n 0  160n 0  160.1n {vdd}  300n {vdd}  300.1n 0
+vteb  te_b_in  0  pwl(0 0  160n 0  160.1n {vdd}  300n {vdd}  300.1n 0
 +                     100.2u 0  100.2001u {vdd})
 vwr   write_in 0  pwl(0 0  50n 0  50.1n {vdd}  130n {vdd}  130.1n 0)
 vpd   pd_in    0  pwl(0 0  {t_pd_on} 0  {t_pd_on + 0.1n} {vdd}  {t_pd_off} {vdd}  {t_pd_off + 0.1n} 0)
@@ -33,7 +33,9 @@ iph   sense    0  0
 
 .control
 save v(vdd_bench) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vdd) i(vvc) i(vdd_bench)
-tran 1n 100.65u 0 50n uic
+let t_end = 100.65u
+let t_max = 50n
+.include run.ctl
 
 meas tran i_vdd avg i(vdd) from=90u to=100u
 meas tran i_vc avg i(vvc) from=90u to=100u

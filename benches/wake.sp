@@ -27,13 +27,15 @@ xswp    od set_b sense vdd_bench  sg13_lv_pmos w=0.15u l=0.13u ng=1
 vgr   gr_in    0  pwl(0 0  {t_gr} 0  {t_gr + 0.1n} {vdd}  {t_stop} {vdd}  {t_stop + 0.1n} 0)
 vpd   pd_in    0  pwl(0 {vdd}  {t_wake} {vdd}  {t_wake + 0.1n} 0)
 vwr   write_in 0  pwl(0 0  50n 0  50.1n {vdd}  130n {vdd}  130.1n 0)
-vteb  te_b_in  0  pwl(0 {vdd}  20n {vdd}  20.1n 0  160n 0  160.1n {vdd})
+vteb  te_b_in  0  pwl(0 0  160n 0  160.1n {vdd})
 vrd   read_in  0  pwl(0 0  {t_read} 0  {t_read + 0.1n} {vdd})
 iph   sense    0  0
 
 .control
 save v(vdd) v(vdd_bench) v(pd) v(vbn) v(sense) v(xdut.spike) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-tran 1n 1.6u 0 2n uic
+let t_end = 1.6u
+let t_max = 2n
+.include run.ctl
 
 let half = 0.5 * vecmax(v(vdd))
 meas tran t_release when v(pd)=$&half fall=1
@@ -49,7 +51,7 @@ let settle_ns = (t_settled - t_release) * 1e9
 let expect = preload + 1
 let tread  = 1.58u
 .include readout.ctl
-let errors = count - expect
+let errors = abs(count - expect)
 echo "time_ns = $&time_ns"
 echo "settle_ns = $&settle_ns"
 echo "errors = $&errors"

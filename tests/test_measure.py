@@ -45,6 +45,9 @@ class Count(unittest.TestCase):
         self.assertEqual(self.figures["count"], 2)
         self.assertEqual(self.figures["miscount"], 0)
 
+    def test_short_count_is_a_miscount(self):
+        self.assertEqual(self.figures["short_miscount"], 1)
+
     def test_width(self):
         self.assertAlmostEqual(self.figures["narrowest_ns"], 10.1, delta=0.05)
 
@@ -77,6 +80,11 @@ class Excursion(unittest.TestCase):
         self.assertEqual(errors, [])
         self.assertAlmostEqual(figures["larger_first"], 16.67, delta=0.05)
         self.assertAlmostEqual(figures["larger_second"], 16.67, delta=0.05)
+
+    def test_overshoot_above_rail(self):
+        figures, errors = run_case("excursion_case")
+        self.assertEqual(errors, [])
+        self.assertAlmostEqual(figures["overshoot"], 20.83, delta=0.05)
 
 
 class Missing(unittest.TestCase):

@@ -2,7 +2,8 @@
 * -----------------------------------------------------------------------------
 * Six 10 ns spikes at 5 MHz from 300 ns, and one more that rises before the
 * window opens at 200 ns and falls inside it. The preload 252 plus six spikes
-* wraps to 2, which the columns show (a low q is a one).
+* wraps to 2, which the columns show (a low q is a one). Against a preload of
+* 253 the same word is one count short.
 
 .subckt fake_pixel
 vearly early 0 pwl(0 0  190n 0  190.1n 1.2  210n 1.2  210.1n 0)
@@ -36,6 +37,10 @@ echo "rate_mhz = $&rate_mhz"
 echo "count = $&count"
 echo "miscount = $&miscount"
 echo "narrowest_ns = $&narrowest_ns"
+set long_miscount = "$&miscount"
+let preload = 253
+.include ../../benches/count.ctl
+echo "short_miscount = $&miscount"
 .endc
 
 .end

@@ -130,3 +130,14 @@ a fix are still open and stand in signoff/pending where they miss a limit.
    * - Loops over spikes stopped one short
      - A count formed as mean times length was 1.9999999, not 2.
      - Counts are rounded to the nearest integer.
+   * - A planted fault that lost 8 counts still met the carry row
+     - The miscount was printed with its sign, and a limit of at most 0
+       takes a negative count as met.
+     - Count errors are printed as magnitudes.
+   * - No mode race case reached a spike
+     - Edge times were taken from the VREF crossing, and the comparator
+       decides about 40 ns later at the 5 MHz slope.
+     - Edge times are taken from the spike's rising edge.
+   * - A single spike gave a division by zero in the rate
+     - The rate needs two spikes.
+     - The rate is 0 for fewer than two spikes.

@@ -83,6 +83,6 @@ The following table compares each bench with the plan's CI time table.
 
 The benches that overran the plan do so because the whole pixel needs gear
 integration at reltol 1e-5 with a 2 ns maximum step to run without stopping
-(doc/failures.rst, section 4). The total is inside the 240 CPU-minutes that
+(design failures, section 4). The total is inside the 240 CPU-minutes that
 30 minutes on 8 cores allow, but the model, sequencer and flow are still to
 come.

@@ -33,7 +33,8 @@ one with the run that now covers it.
        mutex arbitrates against fire and which changes only while the chain
        is idle; a fire latch makes every started spike full width.
      - mode_race rows at slow and fast (four edge times each way in CI);
-       `make mode-race` runs the full sweep, recorded in doc/mode_race.rst.
+       `make mode-race` runs the full sweep, recorded in the mode race
+       sweep record, section 2.
    * - R3
      - One measured vdd feeds the bench's kit cells, which leak 45 to 75 nA
        at fast before the pixel leaks anything.
@@ -72,7 +73,8 @@ one with the run that now covers it.
      - Can break CI
      - Every bench sets a maximum step and minutes; offset is a DC sweep of
        the comparator alone; planted faults sit on corner rows.
-     - doc/ci_time.rst records CPU minutes per bench from a clean-clone run.
+     - The CI time record, section 2, gives CPU minutes per bench from a
+       clean-clone run.
    * - R8
      - A mismatch run at exactly 1 MHz leaves about half of the 60 samples
        below 1 MHz.

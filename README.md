@@ -87,4 +87,4 @@ The following table lists where each part lives.
 | doc/ | design review, failures, CI time and the mode race sweep |
 
 `make mode-race` runs the full mode race sweep outside CI; its results are in
-doc/mode_race.rst.
+the mode race sweep record (section 2).

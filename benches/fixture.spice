@@ -61,9 +61,10 @@ xrd6  q6 bit6 vdd_bench 0  sg13g2_inv_1
 xrd7  q7 bit7 vdd_bench 0  sg13g2_inv_1
 
 * start-up state
-* The latches and the mutex have no unique operating point, and a start from
-* 0 V on every node (uic) stops ngspice at some corners, so these nodes are
-* held for the operating point only. The count is random until written.
+* The latches and the mutex have no unique operating point. These values hold
+* them for the operating point at the fast corner, and are the starting
+* values of a uic start at the others (benches/run.ctl chooses). The count is
+* random until a column write.
 .ic v(xdut.run)=0 v(xdut.run_b)={vdd} v(xdut.fire)=0 v(xdut.spike)=0 v(xdut.idle)={vdd}
 .ic v(xdut.xdec.side1)={vdd} v(xdut.xdec.side2)={vdd} v(xdut.xdec.grant)=0
 .ic v(xdut.xrst.q)=0 v(xdut.xrst.q_b)={vdd}

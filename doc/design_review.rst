@@ -7,7 +7,9 @@ design_review.rst : review findings of the toktally plan
 
 The plan was reviewed before design work by reviewers who had no part in it.
 Their eight findings were folded into the plan; the table below gives each
-one with the run that now covers it.
+one with the run that now covers it. The figures in the failing cases are
+the reviewers' own hand calculations from the kit's models and Liberty
+files, made before any circuit existed, and were not simulated here.
 
 .. list-table::
    :header-rows: 1

@@ -4,6 +4,10 @@ failures.rst : design failures met, with cause and fix
 
 Each entry was met in simulation while the pixel was built. Entries without
 a fix are still open and stand in signoff/pending where they miss a limit.
+The figures of sections 1 to 3 come from block-level decks run on
+2026-12-22 while each cell was designed (one deck per cell at the five
+corners, kept outside the repository and not rerun since); those of
+section 4 come from the pixel benches under benches/ on the same day.
 
 1 Comparator
 ============
@@ -68,6 +72,9 @@ a fix are still open and stand in signoff/pending where they miss a limit.
    * - Failure
      - Cause
      - Fix
+   * - ngspice refused the slice netlist
+     - Two devices in the schematic shared one name.
+     - Renamed.
    * - B rose to 145% of vdd after phase_w fell
      - Feedthrough of wide, long PMOS in the sum and write gates onto B
        while it floated.
@@ -107,17 +114,20 @@ a fix are still open and stand in signoff/pending where they miss a limit.
    * - Start-up stopped at fast and fs, within the first 30 ns
      - A start from 0 V on every node (uic), with the supplies stepped or
        ramped over 3 to 50 ns.
-     - Benches start from an operating point again (next entry).
+     - Latch and mutex nodes get starting values (next two entries).
    * - Operating point failed and fell back to a transient one
      - Latches and the mutex have no unique operating point.
-     - The fixture holds the run latch, the mutex, the fire latch and the
-       eight B cells with .ic for the operating point only; the count is
-       then cleared or preloaded by a column write.
-   * - Operating point failed for mismatch sample 9 at slow
+     - The fixture gives the run latch, the mutex, the fire latch, the
+       driver's loop and the eight slices .ic values; the count is then
+       cleared or preloaded by a column write.
+   * - Operating point failed for mismatch sample 9 at slow, and took over
+       6 minutes at slow under load
      - Not found; the op failed with more iterations, more gmin and source
        steps and a shunt on every node.
-     - The mismatch bench starts from the fixture's initial values with uic,
-       which ran sample 9 clean.
+     - Workaround, not a root-cause fix: benches/run.ctl starts from the
+       operating point at the fast corner (vdd above 1.25 V), where a uic
+       start stops within 2 ns, and from the .ic values with uic at every
+       other corner, which ran sample 9 clean.
    * - A column left floating at t = 0 made the operating point fail at
        typ, slow and sf
      - A tri-state column has no DC path, and the kit cells around it have

@@ -90,7 +90,8 @@ files, made before any circuit existed, and were not simulated here.
 One change to the plan was made while the pixel was built. It was then
 given to a reviewer who had no part in it, with the specification and the
 plan alone. The review found no logic fault in the change; its two findings
-are rows C1.1 and C1.2.
+are rows C1.1 and C1.2, whose figures are again the reviewer's hand
+figures.
 
 .. list-table::
    :header-rows: 1

@@ -11,10 +11,11 @@ vvref  vref  0  {vref}
 vsense sense 0  {vref}
 vrun   run   0  {vdd}
 vrunb  run_b 0  0
+vquench quench 0  0
 vpd    pd    0  0
 vdd_bench vdd_bench 0 {vdd}
 
-xcmp  vdd 0 sense vref vbn run run_b fire_raw  comparator
+xcmp  vdd 0 sense vref vbn run run_b quench fire_raw  comparator
 cload fire_raw 0 2f
 
 .csparam vref_mid  = {vref}

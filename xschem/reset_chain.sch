@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 800 60 0 1 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 60 0 0 {name=MP5 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {L 0.3, stacked} 1080 0 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l41 lab=vdd}
-C {devices/lab_pin.sym} 1020 60 0 0 {name=l42 lab=spike_b}
+C {devices/lab_pin.sym} 1020 60 0 0 {name=l42 lab=done_b}
 C {devices/lab_pin.sym} 1060 90 0 1 {name=l43 lab=clear_stack}
 C {devices/lab_pin.sym} 1060 60 0 1 {name=l44 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 60 0 0 {name=MP6 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 1320 60 0 1 {name=l48 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MN7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {min L} 40 200 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l49 lab=clear}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l50 lab=spike_b}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l50 lab=done_b}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l52 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 260 0 0 {name=MN8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -100,16 +100,10 @@ C {devices/lab_pin.sym} 280 230 0 1 {name=l53 lab=clear}
 C {devices/lab_pin.sym} 240 260 0 0 {name=l54 lab=fire}
 C {devices/lab_pin.sym} 280 290 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 280 260 0 1 {name=l56 lab=vss}
-T {delay stage 1} 0 460 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 560 0 0 {name=MP7 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {long, slows the rising edge} 40 500 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 530 0 1 {name=l57 lab=vdd}
-C {devices/lab_pin.sym} -20 560 0 0 {name=l58 lab=q}
-C {devices/lab_pin.sym} 20 590 0 1 {name=l59 lab=delay1_pull}
-C {devices/lab_pin.sym} 20 560 0 1 {name=l60 lab=vdd}
+T {width timer, stage 1} 0 460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 560 0 0 {name=MP8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {min L} 300 500 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 280 530 0 1 {name=l61 lab=delay1_pull}
+C {devices/lab_pin.sym} 280 530 0 1 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} 240 560 0 0 {name=l62 lab=q}
 C {devices/lab_pin.sym} 280 590 0 1 {name=l63 lab=delay1}
 C {devices/lab_pin.sym} 280 560 0 1 {name=l64 lab=vdd}
@@ -120,7 +114,7 @@ C {devices/lab_pin.sym} 500 560 0 0 {name=l66 lab=q}
 C {devices/lab_pin.sym} 540 590 0 1 {name=l67 lab=delay1_stack}
 C {devices/lab_pin.sym} 540 560 0 1 {name=l68 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 560 0 0 {name=MN10 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {long, slows the falling edge} 820 500 0 0 0.15 0.15 {}
+T {long, times the spike} 820 500 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 800 530 0 1 {name=l69 lab=delay1_stack}
 C {devices/lab_pin.sym} 760 560 0 0 {name=l70 lab=q}
 C {devices/lab_pin.sym} 800 590 0 1 {name=l71 lab=vss}
@@ -131,9 +125,9 @@ C {devices/lab_pin.sym} 1060 530 0 1 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 1020 560 0 0 {name=l74 lab=delay1}
 C {devices/lab_pin.sym} 1060 590 0 1 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 1060 560 0 1 {name=l76 lab=vdd}
-T {delay stage 2} 0 760 0 0 0.3 0.3 {}
+T {width timer, stage 2} 0 760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 860 0 0 {name=MP10 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {long, slows the rising edge} 40 800 0 0 0.15 0.15 {}
+T {long, times the spike} 40 800 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} -20 860 0 0 {name=l78 lab=delay1}
 C {devices/lab_pin.sym} 20 890 0 1 {name=l79 lab=delay2_stack}
@@ -156,11 +150,11 @@ C {devices/lab_pin.sym} 800 830 0 1 {name=l89 lab=vss}
 C {devices/lab_pin.sym} 760 860 0 0 {name=l90 lab=delay2}
 C {devices/lab_pin.sym} 800 890 0 1 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 800 860 0 1 {name=l92 lab=vss}
-T {stage 3 and reset switch} 0 1060 0 0 0.3 0.3 {}
+T {reset gate and switch} 0 1060 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1160 0 0 {name=MP12 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {L 0.3, stacked} 40 1100 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l93 lab=vdd}
-C {devices/lab_pin.sym} -20 1160 0 0 {name=l94 lab=delay2}
+C {devices/lab_pin.sym} -20 1160 0 0 {name=l94 lab=q}
 C {devices/lab_pin.sym} 20 1190 0 1 {name=l95 lab=reset_b_stack}
 C {devices/lab_pin.sym} 20 1160 0 1 {name=l96 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1160 0 0 {name=MP13 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -172,7 +166,7 @@ C {devices/lab_pin.sym} 280 1160 0 1 {name=l100 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1160 0 0 {name=MN13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {min L} 560 1100 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 540 1130 0 1 {name=l101 lab=reset_b}
-C {devices/lab_pin.sym} 500 1160 0 0 {name=l102 lab=delay2}
+C {devices/lab_pin.sym} 500 1160 0 0 {name=l102 lab=q}
 C {devices/lab_pin.sym} 540 1190 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 540 1160 0 1 {name=l104 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1160 0 0 {name=MN14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -199,19 +193,19 @@ T {spike buffer and idle} 0 1560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1660 0 0 {name=MP15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {min L} 40 1600 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l117 lab=vdd}
-C {devices/lab_pin.sym} -20 1660 0 0 {name=l118 lab=delay2}
+C {devices/lab_pin.sym} -20 1660 0 0 {name=l118 lab=q}
 C {devices/lab_pin.sym} 20 1690 0 1 {name=l119 lab=spike_b}
 C {devices/lab_pin.sym} 20 1660 0 1 {name=l120 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1660 0 0 {name=MN15 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {stacked, off in power-down} 300 1600 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 280 1630 0 1 {name=l121 lab=spike_b}
-C {devices/lab_pin.sym} 240 1660 0 0 {name=l122 lab=delay2}
+C {devices/lab_pin.sym} 240 1660 0 0 {name=l122 lab=q}
 C {devices/lab_pin.sym} 280 1690 0 1 {name=l123 lab=spike_b_nstack}
 C {devices/lab_pin.sym} 280 1660 0 1 {name=l124 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1660 0 0 {name=MN16 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {stacked, off in power-down} 560 1600 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 540 1630 0 1 {name=l125 lab=spike_b_nstack}
-C {devices/lab_pin.sym} 500 1660 0 0 {name=l126 lab=delay2}
+C {devices/lab_pin.sym} 500 1660 0 0 {name=l126 lab=q}
 C {devices/lab_pin.sym} 540 1690 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 540 1660 0 1 {name=l128 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 1660 0 0 {name=MP16 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -266,3 +260,22 @@ C {devices/capa.sym} 1300 1860 0 0 {name=C3 m=1 value=1f}
 T {wire estimate} 1320 1840 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1300 1830 0 1 {name=l161 lab=spike}
 C {devices/lab_pin.sym} 1300 1890 0 1 {name=l162 lab=vss}
+T {width timer output} 0 2060 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2160 0 0 {name=MP19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {min L} 40 2100 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 2130 0 1 {name=l163 lab=vdd}
+C {devices/lab_pin.sym} -20 2160 0 0 {name=l164 lab=delay2}
+C {devices/lab_pin.sym} 20 2190 0 1 {name=l165 lab=done_b}
+C {devices/lab_pin.sym} 20 2160 0 1 {name=l166 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2160 0 0 {name=MN22 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked, off in power-down} 300 2100 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 280 2130 0 1 {name=l167 lab=done_b}
+C {devices/lab_pin.sym} 240 2160 0 0 {name=l168 lab=delay2}
+C {devices/lab_pin.sym} 280 2190 0 1 {name=l169 lab=done_b_nstack}
+C {devices/lab_pin.sym} 280 2160 0 1 {name=l170 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2160 0 0 {name=MN23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked, off in power-down} 560 2100 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 540 2130 0 1 {name=l171 lab=done_b_nstack}
+C {devices/lab_pin.sym} 500 2160 0 0 {name=l172 lab=delay2}
+C {devices/lab_pin.sym} 540 2190 0 1 {name=l173 lab=vss}
+C {devices/lab_pin.sym} 540 2160 0 1 {name=l174 lab=vss}

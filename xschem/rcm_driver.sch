@@ -39,49 +39,49 @@ C {devices/lab_pin.sym} 660 -30 0 1 {name=l9 lab=xspike}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l10 lab=spike}
 C {devices/lab_pin.sym} 660 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 660 0 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MPxwa l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {L 0.3, off in power-down} 1010 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MPxwa l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stacked min L, drives the phase_w_b stage} 1010 -60 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 980 -30 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l14 lab=spike_b}
 C {devices/lab_pin.sym} 980 30 0 1 {name=l15 lab=xw1}
 C {devices/lab_pin.sym} 980 0 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=MPxwb l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {L 0.3, off in power-down} 1330 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=MPxwb l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stacked min L, drives the phase_w_b stage} 1330 -60 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l17 lab=xw1}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l18 lab=phase_a}
 C {devices/lab_pin.sym} 1300 30 0 1 {name=l19 lab=xw}
 C {devices/lab_pin.sym} 1300 0 0 1 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNxwa l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {min, on in power-down} 1650 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNxwa l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {min L, drives the phase_w_b stage} 1650 -60 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l21 lab=xw}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 lab=spike_b}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=MNxwb l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {min, on in power-down} 1970 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=MNxwb l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {min L, drives the phase_w_b stage} 1970 -60 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1940 -30 0 1 {name=l25 lab=xw}
 C {devices/lab_pin.sym} 1900 0 0 0 {name=l26 lab=phase_a}
 C {devices/lab_pin.sym} 1940 30 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 1940 0 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 0 0 0 {name=MPxaa l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {min L, on in power-down} 2290 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 0 0 0 {name=MPxaa l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stacked min L, drives the phase_a_b stage} 2290 -60 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2260 -30 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 2220 0 0 0 {name=l30 lab=spike}
 C {devices/lab_pin.sym} 2260 30 0 1 {name=l31 lab=xa1}
 C {devices/lab_pin.sym} 2260 0 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPxab l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {min L, on in power-down} 50 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPxab l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stacked min L, drives the phase_a_b stage} 50 140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l33 lab=xa1}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l34 lab=phase_w}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l35 lab=xa}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=MNxaa1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=MNxaa1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {stacked min L, leakage} 370 140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 340 170 0 1 {name=l37 lab=xa}
 C {devices/lab_pin.sym} 300 200 0 0 {name=l38 lab=spike}
 C {devices/lab_pin.sym} 340 230 0 1 {name=l39 lab=yxaa}
 C {devices/lab_pin.sym} 340 200 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 200 0 0 {name=MNxaa2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 200 0 0 {name=MNxaa2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {stacked min L, leakage} 690 140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 660 170 0 1 {name=l41 lab=yxaa}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l42 lab=spike}
@@ -99,104 +99,104 @@ C {devices/lab_pin.sym} 1300 170 0 1 {name=l49 lab=yxab}
 C {devices/lab_pin.sym} 1260 200 0 0 {name=l50 lab=phase_w}
 C {devices/lab_pin.sym} 1300 230 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1300 200 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MPphase_w_b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {min L, on in power-down} 1650 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MPphase_w_b l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives the phase_w stage and the drawn line} 1650 140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 170 0 1 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l54 lab=xw}
 C {devices/lab_pin.sym} 1620 230 0 1 {name=l55 lab=phase_w_b}
 C {devices/lab_pin.sym} 1620 200 0 1 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 200 0 0 {name=MNphase_w_ba l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stacked min L, leakage} 1970 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 200 0 0 {name=MNphase_w_ba l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked, drives the drawn line} 1970 140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1940 170 0 1 {name=l57 lab=phase_w_b}
 C {devices/lab_pin.sym} 1900 200 0 0 {name=l58 lab=xw}
 C {devices/lab_pin.sym} 1940 230 0 1 {name=l59 lab=xphase_w_b}
 C {devices/lab_pin.sym} 1940 200 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 200 0 0 {name=MNphase_w_bb l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stacked min L, leakage} 2290 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 200 0 0 {name=MNphase_w_bb l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked, drives the drawn line} 2290 140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2260 170 0 1 {name=l61 lab=xphase_w_b}
 C {devices/lab_pin.sym} 2220 200 0 0 {name=l62 lab=xw}
 C {devices/lab_pin.sym} 2260 230 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 2260 200 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPphase_w l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {L 0.5, leakage in power-down} 50 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPphase_w l=0.25u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L 0.25 halves the leakage; phase_w rise} 50 340 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l66 lab=phase_w_b}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l67 lab=phase_w}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 400 0 0 {name=MNphase_wa l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stacked min L, leakage} 370 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 400 0 0 {name=MNphase_wa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked, drawn line, 12 fF} 370 340 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 340 370 0 1 {name=l69 lab=phase_w}
 C {devices/lab_pin.sym} 300 400 0 0 {name=l70 lab=phase_w_b}
 C {devices/lab_pin.sym} 340 430 0 1 {name=l71 lab=xphase_w}
 C {devices/lab_pin.sym} 340 400 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 400 0 0 {name=MNphase_wb l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stacked min L, leakage} 690 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 400 0 0 {name=MNphase_wb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked, drawn line, 12 fF} 690 340 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 660 370 0 1 {name=l73 lab=xphase_w}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l74 lab=phase_w_b}
 C {devices/lab_pin.sym} 660 430 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 660 400 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 400 0 0 {name=MPphase_a_b l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {L 0.5, leakage in power-down} 1010 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 400 0 0 {name=MPphase_a_b l=0.25u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L 0.25 halves the leakage; phase_a fall} 1010 340 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 980 370 0 1 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 940 400 0 0 {name=l78 lab=xa}
 C {devices/lab_pin.sym} 980 430 0 1 {name=l79 lab=phase_a_b}
 C {devices/lab_pin.sym} 980 400 0 1 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 400 0 0 {name=MNphase_a_ba l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stacked min L, leakage} 1330 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 400 0 0 {name=MNphase_a_ba l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked, drives the phase_a stage} 1330 340 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1300 370 0 1 {name=l81 lab=phase_a_b}
 C {devices/lab_pin.sym} 1260 400 0 0 {name=l82 lab=xa}
 C {devices/lab_pin.sym} 1300 430 0 1 {name=l83 lab=xphase_a_b}
 C {devices/lab_pin.sym} 1300 400 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MNphase_a_bb l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stacked min L, leakage} 1650 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MNphase_a_bb l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked, drives the phase_a stage} 1650 340 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 370 0 1 {name=l85 lab=xphase_a_b}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l86 lab=xa}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 400 0 0 {name=MPphase_a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {min L, on in power-down} 1970 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 400 0 0 {name=MPphase_a l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drawn line, 12 fF} 1970 340 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1940 370 0 1 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 1900 400 0 0 {name=l90 lab=phase_a_b}
 C {devices/lab_pin.sym} 1940 430 0 1 {name=l91 lab=phase_a}
 C {devices/lab_pin.sym} 1940 400 0 1 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 400 0 0 {name=MNphase_aa l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stacked min L, leakage} 2290 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 400 0 0 {name=MNphase_aa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked, drawn line, 12 fF} 2290 340 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2260 370 0 1 {name=l93 lab=phase_a}
 C {devices/lab_pin.sym} 2220 400 0 0 {name=l94 lab=phase_a_b}
 C {devices/lab_pin.sym} 2260 430 0 1 {name=l95 lab=xphase_a}
 C {devices/lab_pin.sym} 2260 400 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNphase_ab l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stacked min L, leakage} 50 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNphase_ab l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked, drawn line, 12 fF} 50 540 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l97 lab=xphase_a}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l98 lab=phase_a_b}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 600 0 0 {name=MPnorka l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {min L, on in power-down} 370 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 600 0 0 {name=MPnorka l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {triple stack, drawn hold line} 370 540 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 340 570 0 1 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 300 600 0 0 {name=l102 lab=spike}
 C {devices/lab_pin.sym} 340 630 0 1 {name=l103 lab=xk1}
 C {devices/lab_pin.sym} 340 600 0 1 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 600 0 0 {name=MPnorkb l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {min L, on in power-down} 690 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 600 0 0 {name=MPnorkb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {triple stack, drawn hold line} 690 540 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 660 570 0 1 {name=l105 lab=xk1}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l106 lab=phase_w}
 C {devices/lab_pin.sym} 660 630 0 1 {name=l107 lab=xk2}
 C {devices/lab_pin.sym} 660 600 0 1 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 600 0 0 {name=MPnorkc l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {min L, on in power-down} 1010 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 600 0 0 {name=MPnorkc l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {triple stack, drawn hold line} 1010 540 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 980 570 0 1 {name=l109 lab=xk2}
 C {devices/lab_pin.sym} 940 600 0 0 {name=l110 lab=write_en}
 C {devices/lab_pin.sym} 980 630 0 1 {name=l111 lab=hold}
 C {devices/lab_pin.sym} 980 600 0 1 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 600 0 0 {name=MNka1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stacked min L, leakage} 1330 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 600 0 0 {name=MNka1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked, drops hold ahead of phase_w} 1330 540 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1300 570 0 1 {name=l113 lab=hold}
 C {devices/lab_pin.sym} 1260 600 0 0 {name=l114 lab=spike}
 C {devices/lab_pin.sym} 1300 630 0 1 {name=l115 lab=yka}
 C {devices/lab_pin.sym} 1300 600 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MNka2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stacked min L, leakage} 1650 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MNka2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked, drops hold ahead of phase_w} 1650 540 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=l117 lab=yka}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l118 lab=spike}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l119 lab=vss}
@@ -225,20 +225,20 @@ C {devices/lab_pin.sym} 340 770 0 1 {name=l133 lab=ykc}
 C {devices/lab_pin.sym} 300 800 0 0 {name=l134 lab=write_en}
 C {devices/lab_pin.sym} 340 830 0 1 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 340 800 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 800 0 0 {name=MPhold_b l=1.0u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {long L, leakage in power-down} 690 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 800 0 0 {name=MPhold_b l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L 0.5, PMOS leakage; drawn line} 690 740 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 660 770 0 1 {name=l137 lab=vdd}
 C {devices/lab_pin.sym} 620 800 0 0 {name=l138 lab=hold}
 C {devices/lab_pin.sym} 660 830 0 1 {name=l139 lab=hold_b}
 C {devices/lab_pin.sym} 660 800 0 1 {name=l140 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=MNhold_ba l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stacked min L, leakage} 1010 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=MNhold_ba l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked, drawn line} 1010 740 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 980 770 0 1 {name=l141 lab=hold_b}
 C {devices/lab_pin.sym} 940 800 0 0 {name=l142 lab=hold}
 C {devices/lab_pin.sym} 980 830 0 1 {name=l143 lab=xhold_b}
 C {devices/lab_pin.sym} 980 800 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 800 0 0 {name=MNhold_bb l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stacked min L, leakage} 1330 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 800 0 0 {name=MNhold_bb l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked, drawn line} 1330 740 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1300 770 0 1 {name=l145 lab=xhold_b}
 C {devices/lab_pin.sym} 1260 800 0 0 {name=l146 lab=hold}
 C {devices/lab_pin.sym} 1300 830 0 1 {name=l147 lab=vss}
@@ -262,7 +262,7 @@ C {devices/lab_pin.sym} 2220 800 0 0 {name=l158 lab=read}
 C {devices/lab_pin.sym} 2260 830 0 1 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 2260 800 0 1 {name=l160 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPread_en l=1.0u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {long L, leakage, slow edge allowed} 50 940 0 0 0.15 0.15 {}
+T {long L, PMOS leakage; drawn line} 50 940 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l161 lab=vdd}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l162 lab=read_en_b}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l163 lab=read_en}
@@ -298,7 +298,7 @@ C {devices/lab_pin.sym} 1580 1000 0 0 {name=l182 lab=write}
 C {devices/lab_pin.sym} 1620 1030 0 1 {name=l183 lab=vss}
 C {devices/lab_pin.sym} 1620 1000 0 1 {name=l184 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1000 0 0 {name=MPwrite_en l=1.0u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {long L, leakage, slow edge allowed} 1970 940 0 0 0.15 0.15 {}
+T {long L, PMOS leakage; drawn line} 1970 940 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1940 970 0 1 {name=l185 lab=vdd}
 C {devices/lab_pin.sym} 1900 1000 0 0 {name=l186 lab=write_en_b}
 C {devices/lab_pin.sym} 1940 1030 0 1 {name=l187 lab=write_en}
@@ -315,43 +315,3 @@ C {devices/lab_pin.sym} 20 1170 0 1 {name=l193 lab=xwrite_en}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l194 lab=write_en_b}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l195 lab=vss}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l196 lab=vss}
-C {devices/capa.sym} 0 1500 0 0 {name=Cphase_w m=1 value=2f}
-T {wire estimate, across eight slices} 20 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 0 1470 0 1 {name=l197 lab=phase_w}
-C {devices/lab_pin.sym} 0 1530 0 1 {name=l198 lab=vss}
-C {devices/capa.sym} 240 1500 0 0 {name=Cphase_w_b m=1 value=2f}
-T {wire estimate, across eight slices} 260 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 240 1470 0 1 {name=l199 lab=phase_w_b}
-C {devices/lab_pin.sym} 240 1530 0 1 {name=l200 lab=vss}
-C {devices/capa.sym} 480 1500 0 0 {name=Cphase_a m=1 value=2f}
-T {wire estimate, across eight slices} 500 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 480 1470 0 1 {name=l201 lab=phase_a}
-C {devices/lab_pin.sym} 480 1530 0 1 {name=l202 lab=vss}
-C {devices/capa.sym} 720 1500 0 0 {name=Cphase_a_b m=1 value=2f}
-T {wire estimate, across eight slices} 740 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 720 1470 0 1 {name=l203 lab=phase_a_b}
-C {devices/lab_pin.sym} 720 1530 0 1 {name=l204 lab=vss}
-C {devices/capa.sym} 960 1500 0 0 {name=Chold m=1 value=2f}
-T {wire estimate, across eight slices} 980 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 960 1470 0 1 {name=l205 lab=hold}
-C {devices/lab_pin.sym} 960 1530 0 1 {name=l206 lab=vss}
-C {devices/capa.sym} 1200 1500 0 0 {name=Chold_b m=1 value=2f}
-T {wire estimate, across eight slices} 1220 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1200 1470 0 1 {name=l207 lab=hold_b}
-C {devices/lab_pin.sym} 1200 1530 0 1 {name=l208 lab=vss}
-C {devices/capa.sym} 1440 1500 0 0 {name=Cread_en m=1 value=2f}
-T {wire estimate, across eight slices} 1460 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1440 1470 0 1 {name=l209 lab=read_en}
-C {devices/lab_pin.sym} 1440 1530 0 1 {name=l210 lab=vss}
-C {devices/capa.sym} 1680 1500 0 0 {name=Cread_en_b m=1 value=2f}
-T {wire estimate, across eight slices} 1700 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1680 1470 0 1 {name=l211 lab=read_en_b}
-C {devices/lab_pin.sym} 1680 1530 0 1 {name=l212 lab=vss}
-C {devices/capa.sym} 1920 1500 0 0 {name=Cwrite_en m=1 value=2f}
-T {wire estimate, across eight slices} 1940 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1920 1470 0 1 {name=l213 lab=write_en}
-C {devices/lab_pin.sym} 1920 1530 0 1 {name=l214 lab=vss}
-C {devices/capa.sym} 2160 1500 0 0 {name=Cwrite_en_b m=1 value=2f}
-T {wire estimate, across eight slices} 2180 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2160 1470 0 1 {name=l215 lab=write_en_b}
-C {devices/lab_pin.sym} 2160 1530 0 1 {name=l216 lab=vss}

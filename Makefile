@@ -8,7 +8,7 @@ NETLIST  := build/netlist
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists function-typ unit signoff test mode-race clean
+.PHONY: all netlists function-typ unit signoff test mode-race pd-race-long crossings clean
 
 all: netlists
 
@@ -23,29 +23,73 @@ $(NETLIST)/%.spice: xschem/%.sch
 	    -o $(abspath $(NETLIST)) -N $*.spice $<
 	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "no netlist for $*"; rm -f $@; exit 1; }
 
+# counter memory layout
+# Magic exits 0 after a script error, so the GDS is removed first and must
+# exist afterwards.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT  := build/layout
+
+.PHONY: layout layout-picture
+
+layout: layout/rcm.tcl
+	@mkdir -p $(LAYOUT)
+	@rm -f $(LAYOUT)/rcm.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rcm.tcl > $(LAYOUT)/rcm.log 2>&1 < /dev/null
+	@test -s $(LAYOUT)/rcm.gds && ! grep -q '^Error' $(LAYOUT)/rcm.log || { tail -5 $(LAYOUT)/rcm.log; exit 1; }
+
+# picture of the counter memory layout for the documents, outside CI
+layout-picture: layout
+	klayout -zz -r layout/rcm_png.py -rd gds=$(LAYOUT)/rcm.gds \
+	    -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=doc/rcm_layout.png
+
 # main job: the whole pixel counting at typical
 function-typ: netlists
 	signoff sim signoff/toktally.toml function --corner typ
 
 # measurement code against known answers
 unit:
-	python3 -m unittest -v tests.test_measure
+	python3 -m unittest -v tests.test_measure tests.test_widest tests.test_race_bisect \
+	    tests.test_excursion_edges
 
 # every configuration, whole; only SIGNOFF PASS is signed off
-signoff: netlists
+signoff: netlists layout
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config; \
 	done
 
 test: unit signoff
 
-# full mode race sweep, outside CI; results go to doc/mode_race.rst
-MODE_RACE_EDGES := -40e-9,-30e-9,-20e-9,-10e-9,-5e-9,0,2e-9,5e-9,10e-9
+# full mode race sweep and bisection to the mutex's decision point, outside
+# CI; build/mode_race/decisions.txt is recorded in doc/mode_race.rst
+MODE_RACE_EDGES_NS := -40 -30 -20 -10 -5 0 2 5 10
 mode-race: netlists
-	@for corner in slow fast; do for which in 0 1; do \
-	    signoff sim signoff/toktally.toml mode_race --corner $$corner \
-	        --at edge=$(MODE_RACE_EDGES) --at which=$$which; \
-	done; done
+	python3 benches/race_bisect.py --corners slow fast --which 0 1 \
+	    --edges-ns $(MODE_RACE_EDGES_NS) --tolerance-ps 10 --jobs 2 \
+	    --runs build/work/race/bisect --record build/mode_race/decisions.txt
+
+# power-down during a spike, read out after 100 us, outside CI; the quiet
+# power-down runs at a 50 ns maximum step
+PD_RACE_EDGES := -1e-9,3e-9
+pd-race-long: netlists
+	@mkdir -p build/pd_race_long
+	signoff sim signoff/toktally.toml pd_race --corner slow,fast -j 2 \
+	    --at edge=$(PD_RACE_EDGES) --at hold_time=100e-6 --at step_max=50e-9 \
+	    --out build/work/race/pd_race_long > build/pd_race_long/results.txt \
+	    || { cat build/pd_race_long/results.txt; exit 1; }
+	cat build/pd_race_long/results.txt
+
+# each block's shortest bench at the crossings of the ranges, outside CI;
+# results go to the corner crossing record, misses included, so a missed row
+# does not stop the other runs
+CROSSING_CORNERS := slow,ss_hot_low,ff_cold_low,ff_hot_low,ff_cold_high,fast,ff_passives_wcs,ss_passives_bcs
+CROSSING_BENCHES := offset deadtime leakage wake powerdown carry_7f
+crossings: netlists layout
+	@mkdir -p build/crossings
+	-signoff sim sweeps/pixel.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	    -j 4 --out build/crossings/pixel > build/crossings/pixel.txt
+	-signoff sim sweeps/rcm.toml rcm --corner $(CROSSING_CORNERS) \
+	    -j 4 --out build/crossings/rcm > build/crossings/rcm.txt
+	cat build/crossings/pixel.txt build/crossings/rcm.txt
 
 clean:
 	rm -rf build

@@ -1,9 +1,7 @@
 * mode_race.sp : gr fall or power_down rise placed around a spike
 * -----------------------------------------------------------------------------
-* A first run finds the rising edge of the first spike and the width of its
-* phase_w. The second run drops gr (which = 0) or raises power_down
-* (which = 1) edge seconds after that edge. The count must move by 0 or
-* 1, agree with the spikes seen, and every phase_w must be full width.
+* which = 0 drops gr, which = 1 raises power_down, edge seconds from the rising
+* edge of the spike in an undisturbed first run.
 
 .include ../spice/toktally_pixel.spice
 .include fixture.spice
@@ -43,6 +41,7 @@ let width_ns = (w_fall - w_rise) * 1e9
 let t_event = t_spike + edge
 let t_end   = t_event + 420n
 set event_at = "$&t_event"
+set spike_at = "$&t_spike"
 set end_at   = "$&t_end"
 set nominal  = "$&width_ns"
 alterparam t_event = $event_at
@@ -51,6 +50,7 @@ let t_end = $end_at
 let t_max = 2n
 .include run.ctl
 let t_event  = $event_at
+let t_spike  = $spike_at
 let width_ns = $nominal
 let half     = 0.5 * vecmax(v(vdd))
 
@@ -59,6 +59,13 @@ let t_to   = t_event + 250n
 let tread  = t_event + 400n
 .include count.ctl
 let moves  = count - preload
+let spikes = spike_count
+
+* first spike against the undisturbed one
+if spikes gt 0
+  meas tran t_first when v(xdut.spike)=$&half rise=1 td=250n
+  let delay_ns = (t_first - t_spike) * 1e9
+end
 
 * every phase_w pulse, and the narrowest
 let pulse_wave  = v(xdut.xrcm.phase_w)
@@ -70,8 +77,12 @@ let runts      = phase_w_ns lt 0.8 * width_ns
 echo "errors = $&miscount"
 echo "moves = $&moves"
 echo "runts = $&runts"
-echo "phase_w_ns = $&phase_w_ns"
+echo "spikes = $&spikes"
 echo "nominal_ns = $&width_ns"
+if spikes gt 0
+  echo "delay_ns = $&delay_ns"
+  echo "phase_w_ns = $&phase_w_ns"
+end
 .endc
 
 .end

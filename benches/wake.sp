@@ -3,7 +3,9 @@
 * The bias line starts at 0 V with its generator off in power-down. With
 * power_down and gr high, a bench switch sets the node 20 mV below the
 * threshold and opens. power_down then falls; the time runs to the end of
-* the first spike, when the count has moved from the preload by one.
+* the first spike, when the count has moved from the preload by one. The node
+* must still be 20 mV below the threshold at the release, or the overdrive
+* is not the one the wake-up time is stated for.
 
 .include ../spice/toktally_pixel.spice
 .include fixture.spice
@@ -32,7 +34,7 @@ vrd   read_in  0  pwl(0 0  {t_read} 0  {t_read + 0.1n} {vdd})
 iph   sense    0  0
 
 .control
-save v(vdd) v(vdd_bench) v(pd) v(vbn) v(sense) v(xdut.spike) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+save v(vdd) v(vdd_bench) v(pd) v(vbn) v(sense) v(vref) v(xdut.spike) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 let t_end = 1.6u
 let t_max = 2n
 .include run.ctl
@@ -41,6 +43,11 @@ let half = 0.5 * vecmax(v(vdd))
 meas tran t_release when v(pd)=$&half fall=1
 meas tran t_counted when v(xdut.spike)=$&half fall=1 td=$&t_release
 let time_ns = (t_counted - t_release) * 1e9
+
+* overdrive at the release
+meas tran v_node find v(sense) at=$&t_release
+meas tran v_threshold find v(vref) at=$&t_release
+let node_error_mv = abs(v_node - (v_threshold - 0.02)) * 1e3
 
 * bias line within 1% of where it ends
 let vbn_final = v(vbn)[length(v(vbn)) - 1]
@@ -55,6 +62,7 @@ let errors = abs(count - expect)
 echo "time_ns = $&time_ns"
 echo "settle_ns = $&settle_ns"
 echo "errors = $&errors"
+echo "node_error_mv = $&node_error_mv"
 .endc
 
 .end

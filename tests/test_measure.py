@@ -87,6 +87,21 @@ class Excursion(unittest.TestCase):
         self.assertAlmostEqual(figures["overshoot"], 20.83, delta=0.05)
 
 
+class DeadTime(unittest.TestCase):
+
+    def test_crossing_to_release(self):
+        # the crossing and reset before t_start are not taken
+        figures, errors = run_case("deadtime_case")
+        self.assertEqual(errors, [])
+        self.assertAlmostEqual(figures["dead_ns"], 38.05, delta=0.05)
+        self.assertAlmostEqual(figures["reset_ns"], 8.0, delta=0.05)
+        self.assertAlmostEqual(figures["vc_error_mv"], 2.0, delta=0.05)
+
+    def test_missing_reset_gate_fails(self):
+        _, errors = run_case("deadtime_missing_case")
+        self.assertNotEqual(errors, [])
+
+
 class Missing(unittest.TestCase):
 
     def test_missing_column_fails(self):

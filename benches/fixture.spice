@@ -40,7 +40,10 @@ xbwr  write write_in vdd_bench 0  sg13g2_buf_1
 * random until a column write. The counter memory's inner nets are named as
 * in its extracted netlist (xslice0_b for xslice0.b), which every pixel
 * bench simulates, because signoff renames them only for an instance of the
-* drawn cell at a deck's top level, not inside the pixel.
+* drawn cell at a deck's top level, not inside the pixel. The lines and the
+* node start at their levels, because a uic start from 0 V stopped within
+* 2 ns at 85 C and 1.08 V.
+.ic v(vc)={vc} v(vref)={vref} v(sense)={vc}
 .ic v(xdut.run)=0 v(xdut.run_b)={vdd} v(xdut.fire)=0 v(xdut.spike)=0 v(xdut.idle)={vdd}
 .ic v(xdut.xdec.side1)={vdd} v(xdut.xdec.side2)={vdd} v(xdut.xdec.grant)=0
 .ic v(xdut.xrst.q)=0 v(xdut.xrst.q_b)={vdd}

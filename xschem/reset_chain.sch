@@ -119,8 +119,8 @@ C {devices/lab_pin.sym} 800 530 0 1 {name=l69 lab=delay1_stack}
 C {devices/lab_pin.sym} 760 560 0 0 {name=l70 lab=q}
 C {devices/lab_pin.sym} 800 590 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 800 560 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 560 0 0 {name=MP9 l=1.0u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gate load, no field in power-down} 1080 500 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 560 0 0 {name=MP9 l=1.0u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gate load, sets 5 ns at ff cold, no field in power-down} 1080 500 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1060 530 0 1 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 1020 560 0 0 {name=l74 lab=delay1}
 C {devices/lab_pin.sym} 1060 590 0 1 {name=l75 lab=vdd}
@@ -144,8 +144,8 @@ C {devices/lab_pin.sym} 540 830 0 1 {name=l85 lab=delay2}
 C {devices/lab_pin.sym} 500 860 0 0 {name=l86 lab=delay1}
 C {devices/lab_pin.sym} 540 890 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 540 860 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 860 0 0 {name=MN12 l=1.0u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gate load, no field in power-down} 820 800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 860 0 0 {name=MN12 l=1.0u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gate load, sets 5 ns at ff cold, no field in power-down} 820 800 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 800 830 0 1 {name=l89 lab=vss}
 C {devices/lab_pin.sym} 760 860 0 0 {name=l90 lab=delay2}
 C {devices/lab_pin.sym} 800 890 0 1 {name=l91 lab=vss}

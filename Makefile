@@ -43,7 +43,7 @@ layout-picture: layout
 	    -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=doc/rcm_layout.png
 
 # main job: the whole pixel counting at typical
-function-typ: netlists
+function-typ: netlists layout
 	signoff sim signoff/toktally.toml function --corner typ
 
 # measurement code against known answers
@@ -60,17 +60,22 @@ signoff: netlists layout
 test: unit signoff
 
 # full mode race sweep and bisection to the mutex's decision point, outside
-# CI; build/mode_race/decisions.txt is recorded in doc/mode_race.rst
+# CI, one sweep per corner and edge (make -j4 mode-race runs them together);
+# build/mode_race/decisions_*.txt are recorded in doc/mode_race.rst
 MODE_RACE_EDGES_NS := -40 -30 -20 -10 -5 0 2 5 10
-mode-race: netlists
-	python3 benches/race_bisect.py --corners slow fast --which 0 1 \
-	    --edges-ns $(MODE_RACE_EDGES_NS) --tolerance-ps 10 --jobs 2 \
-	    --runs build/work/race/bisect --record build/mode_race/decisions.txt
+MODE_RACE_SWEEPS   := slow_0 slow_1 fast_0 fast_1
+mode-race: $(addprefix build/mode_race/decisions_,$(addsuffix .txt,$(MODE_RACE_SWEEPS)))
+
+build/mode_race/decisions_%.txt: netlists layout
+	@mkdir -p build/mode_race
+	python3 benches/race_bisect.py --corners $(word 1,$(subst _, ,$*)) \
+	    --which $(word 2,$(subst _, ,$*)) --edges-ns $(MODE_RACE_EDGES_NS) \
+	    --tolerance-ps 10 --jobs 1 --runs build/work/race/bisect_$* --record $@
 
 # power-down during a spike, read out after 100 us, outside CI; the quiet
 # power-down runs at a 50 ns maximum step
 PD_RACE_EDGES := -1e-9,3e-9
-pd-race-long: netlists
+pd-race-long: netlists layout
 	@mkdir -p build/pd_race_long
 	signoff sim signoff/toktally.toml pd_race --corner slow,fast -j 2 \
 	    --at edge=$(PD_RACE_EDGES) --at hold_time=100e-6 --at step_max=50e-9 \

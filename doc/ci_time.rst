@@ -1,88 +1,106 @@
 =============================================================================
-ci_time.rst : CPU time of the CI run against the plan's budget
+ci_time.rst : CPU time of the CI run
 =============================================================================
 
 1 Measurement
 =============
 
-The figures come from the CI run of commit 7876dcd on 2026-12-22, a clean
-clone running `bash .ci/run` on 8 cores with one ngspice thread per run. The
-time of each run is the wall time from its command file to the end of its
-log, which equals its CPU time because no core ran two simulations. The whole
-run took 21.8 minutes of wall time and 144 CPU-minutes (user and system
-time of the process tree).
+The figures come from the CI run of commit 773ced3 on 2026-12-23, a clean
+clone with an empty HOME running `bash .ci/run` on 8 cores with one ngspice
+thread per run. The time of each run is the wall time from its command file
+to the end of its log, which equals its CPU time because no core ran two
+simulations. The whole run took 34.7 minutes of wall time and 246 CPU-minutes
+(user time of the process tree), against 21.8 minutes and 144 CPU-minutes
+for commit 7876dcd. The earlier column of the table below is that run's.
 
 2 Per bench
 ===========
 
-The following table compares each bench with the plan's CI time table.
+The following table gives each bench's runs and CPU time.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Plan, CPU-min
-     - Measured, CPU-min
+     - Commit d0dfe75, CPU-min
+     - Commit 773ced3, CPU-min
      - Longest run, s
    * - function
      - 5
-     - 8
      - 12.8
-     - 166
+     - 18.7
+     - 234
    * - memory
      - 5
-     - 3
      - 3.9
-     - 51
+     - 5.3
+     - 65
    * - carry_7f and carry_ff
      - 10
-     - 10
      - 18.3
-     - 122
+     - 27.3
+     - 177
    * - mismatch
      - 60
-     - 60
      - 71.5
-     - 89
+     - 114.7
+     - 143
    * - offset
      - 300
-     - 25
      - 3.0
-     - 1
+     - 3.6
+     - 2
    * - power
      - 1
-     - 2
      - 1.1
-     - 68
+     - 1.5
+     - 88
    * - powerdown
      - 1
-     - 1
      - 0.5
-     - 32
+     - 0.6
+     - 36
    * - wake and leakage
      - 2
-     - 1
      - 1.0
-     - 35
-   * - mode_race
-     - 16
+     - 1.2
+     - 48
+   * - deadtime (new)
      - 5
+     - 
+     - 6.4
+     - 80
+   * - mode_race (one more edge)
+     - 17
      - 16.8
-     - 71
-   * - planted faults (carry_7f at five corners, dead_time at slow)
-     - 6
-     - 20
-     - about 10 (304 s of wall time)
-     - not recorded
+     - 28.8
+     - 127
+   * - pd_race (new)
+     - 4
+     - 
+     - 13.7
+     - 208
+   * - rcm, extracted, with DRC, LVS and extraction (new)
+     - 5
+     - 
+     - 6.0
+     - 91
+   * - planted faults (quench_half on pd_race_wide, slow_chain on dead_time_5na, write_gate_phase on LVS)
+     - 9
+     - about 10
+     - about 19
+     - 200
    * - total
-     - 406
-     - 160 with the model, sequencer and flow
+     - 424
      - 144
-     -
+     - about 247
+     - 
 
-The benches that overran the plan do so because the whole pixel needs gear
-integration at reltol 1e-5 with a 2 ns maximum step to run without stopping
-(design failures, section 4). The total is inside the 240 CPU-minutes that
-30 minutes on 8 cores allow, but the model, sequencer and flow are still to
-come.
+Every whole-pixel run got slower for three reasons. The counter memory is
+now its extracted layout, the charge tolerance of 1e-16 C that keeps the
+runs from stopping makes the solver take more steps, and the spikes come
+about 20% faster at the same photocurrent because the dead time is shorter.
+The reltol of 1e-4 in place of 1e-5 pays back part of it. The run is 4.7
+minutes over the 30-minute aim, within the 120-minute limit. Mismatch is the
+largest lever: its 60 samples take 46% of the CPU time.

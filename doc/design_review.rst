@@ -150,3 +150,168 @@ plan's mode table.
      - off, clamped
      - not forced
      - held; the next enable fires at once if the node is below VREF
+
+3 Review of the first circuit
+=============================
+
+The first whole-pixel circuit was reviewed by rerunning CI from a clean
+clone, reading the leaf netlists and benches, and running variants of the
+benches at corners and edge times that CI does not use. Its findings F1 to
+F6, and F7 to F10 from a further review of the changes made for them, are
+given in the following table with the fix and the row or run that now
+covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With the bias line grounded in power-down, gr falling and power_down
+       rising together just before a spike leave fire and the spike high
+       for the whole run, because the tail and the output stage's sink both
+       take vbn and the spike ended only when fire fell.
+     - Breaks retention and the exact count in use
+     - The comparator takes the spike as a quench input, which pulls its
+       output to the not-firing state with no bias. The reset chain times
+       the spike from its own latch, so the spike never waits on the
+       comparator. Every bench's generator now grounds the line.
+     - pd_race rows at slow and fast, with the spike no wider than twice an
+       undisturbed one; `make pd-race-long` reads out after 100 us (mode
+       race record, section 3).
+   * - F2
+     - 13 to 15 fC per spike with 64 to 71 ns of dead time at the 5 nA
+       slope gives 2.8 to 3.5% of linearity against the 3% limit.
+     - Fails linearity at some corners
+     - The reset starts from the fire latch directly and lasts a timed
+       5.2 to 12 ns over the corners and their crossings. The comparator's
+       second stage now compares the pair's output with a copy of itself on
+       the diode node, with a 2 uA tail, which halves its decision.
+     - dead_time_5na at every corner (at most 45 ns), with the 1 nA and
+       300 pA dead times printed beside it, and reset_width (at least 5 ns).
+   * - F3
+     - The leakage figure netted the reset switch against the comparator's
+       gate, so it read -0.016 pA and could never fail a maximum.
+     - Row could not fail
+     - The reset chain alone, with its sense pin 20 mV above VREF, gives
+       the switch's own off current as a magnitude; the pixel's net node
+       leakage is printed apart.
+     - reset_leakage (stretch) on leakage.reset_pa; leakage.node_pa.
+   * - F4
+     - Mode-race edges 5 to 10 ns apart never reach the mutex's decision
+       window, which is picoseconds wide.
+     - Untested case
+     - No circuit change. `make mode-race` bisects each sweep to 10 ps.
+     - mode_race_decision at the last decision point found at slow; mode
+       race record, section 2.
+   * - F5
+     - The plan asked for at least 9 fC per spike, and the first circuit
+       raised the pair's area to reach it.
+     - Costs sensitivity
+     - The charge per spike is a result.
+     - carry_7f prints charge_fc at every corner.
+   * - F6
+     - CI did not print the pending list.
+     - Open items unseen
+     - .ci/run prints signoff/pending at its end, whatever the verdict.
+     - The CI log.
+   * - F7
+     - Ending the spike alone leaves fire_raw high with no bias, so the
+       mutex never grants the change, run stays high and the node drifts
+       below VREF.
+     - High
+     - The quench returns fire_raw to low at every spike, so the mutex
+       grants the pending change, run falls and hold rises.
+     - pd_race_run, pd_race_hold and pd_race_sense 2 us after the race, and
+       a second window after wake (pd_race_second, pd_race_second_count).
+   * - F8
+     - The CI time table no longer held with the new benches.
+     - Medium
+     - The F1 row ends about 2 us after the race, the dead times come from
+       a short start near VREF, and rcm_count uses two preloads.
+     - The CI time record, from the final run.
+   * - F9
+     - Shortening the chain alone leaves about 45 ns at the 5 nA slope.
+     - Medium
+     - The comparator was changed as well (design failure record,
+       section 5). The 35 ns target is met at typ, slow, fast and sf and
+       missed by up to 4.6 ns at fs and at the crossings.
+     - dead_time_5na at every corner.
+   * - F10
+     - Under a layout fault only nets labelled in the top cell can be
+       probed, and the RCM bench would need a spike width typed in.
+     - Medium
+     - Every inner net that a bench reads is labelled in the RCM's top
+       cell, and benches/rcm.sp drives 5 ns spikes.
+     - rcm_count at every corner; the layout fault.
+
+4 Cases from a second review of the plan
+========================================
+
+Three cases were found by reading the plan. Each was checked against the
+circuit and is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - P1
+     - A disable that wins the mutex while fire rises would leave a runt on
+       the fire latch if the latch took fire straight from the comparator.
+     - Scrambles the count at 0x7F
+     - Already handled: the fire latch takes fire, the mutex's grant, not
+       fire_raw.
+     - mode_race rows and mode_race_decision at the decision point.
+   * - P2
+     - A power-down during a spike removes the bias that ends the spike.
+     - Breaks retention
+     - Fixed, as F1 and F7.
+     - pd_race rows.
+   * - P3
+     - If power_down forced the node to VC, the wake bench would start
+       20 mV above VREF instead of below it and still pass.
+     - Hides an untested case
+     - Already handled by change C1: the reset gate takes hold, and
+       power_down alone does not force the node. The wake bench now fails
+       unless the node is within 2 mV of VREF - 20 mV at the release.
+     - wake_overdrive.
+
+5 Changes to the plan made with these repairs
+=============================================
+
+Three changes depart from the plan's wording. They were made while the
+repairs above were built and have not been given to a separate reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Ref
+     - Change
+     - Reason and run
+   * - C2
+     - The comparator's tail is 2 uA, and the bench's generator gives
+       20 uA into twenty unit diodes, still ten times the tail.
+     - The decision at the 5 nA slope (dead_time_5na, 30.5 to 36.8 ns in
+       CI). Power at 1.21 MHz is 3.85 uW against 8 uW.
+   * - C3
+     - Off PMOS that see the supply in power-down are long or stacked, and
+       only off NMOS are of minimum length or stacked.
+     - In the kit's models a longer channel raises the PMOS threshold and
+       lowers the NMOS one (design failure record, section 5).
+   * - C4
+     - The comparator's output stage is a second differential stage (the
+       pair's output against a copy on the diode node) rather than one
+       common-source device with a tail-mirrored sink.
+     - It trips at the first stage's balance at every corner and needs no
+       bias for its sink, which the quench relies on (pd_race rows).
+

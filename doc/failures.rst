@@ -7,7 +7,10 @@ a fix are still open and stand in signoff/pending where they miss a limit.
 The figures of sections 1 to 3 come from block-level decks run on
 2026-12-22 while each cell was designed (one deck per cell at the five
 corners, kept outside the repository and not rerun since); those of
-section 4 come from the pixel benches under benches/ on the same day.
+section 4 come from the pixel benches under benches/ on the same day. Those
+of section 5 come from the pixel benches and block decks of the working tree
+of 2026-12-22 that added the quench, the timed reset and the drawn counter
+memory; each entry names its bench.
 
 1 Comparator
 ============
@@ -151,3 +154,125 @@ section 4 come from the pixel benches under benches/ on the same day.
    * - A single spike gave a division by zero in the rate
      - The rate needs two spikes.
      - The rate is 0 for fewer than two spikes.
+
+5 Power-down during a spike, dead time and the drawn counter memory
+===================================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the bias line grounded, a power-down at a spike held the spike
+       high for the whole 2 us run at slow (2099 ns against 18.9 ns), with
+       run high and hold low (pd_race at commit d0dfe75, edge -5 ns)
+     - The tail and the output stage's sink both took vbn, and the spike
+       ended only when fire fell.
+     - The comparator takes the spike as a quench input that pulls its
+       output to the not-firing state without bias, and the chain times
+       the spike from its own latch.
+   * - Dead time 48 ns at 5 MHz and 49 to 55 ns at the 5 nA slope after
+       the quench (carry_7f and deadtime, five corners)
+     - The reset started 10 ns after fire, through two starved stages, and
+       the comparator's decision took about 43 ns at the 5 nA slope.
+     - The reset and the spike are taken from the fire latch, and the two
+       starved stages only time the latch's clear (6.4 to 9.0 ns of reset).
+       The comparator was changed next.
+   * - Comparator decision 42 to 47 ns at the 5 nA slope, 148 to 200 ns at
+       300 pA (comparator with a node model, five corners)
+     - The output stage tripped 1.4 to 1.9 mV past the pair's balance,
+       because its sink was a copy of the tail, and the pair's output carried
+       the 1/0.25 um stage's gate.
+     - The second stage compares the pair's output with a copy of itself on
+       the diode node (MP6 against MP11 with a mirrored sink), the tail is
+       2 uA (two units, generator 20 uA into twenty units) and the pair is
+       2.3/1 um. Decision 22 to 26 ns at 5 nA.
+   * - A latch for positive feedback after the decision drew 25 uA once set,
+       and stopped the whole pixel at 'timestep too small' in its snap
+     - The pair's output fell below the tail, so MN2 conducted backwards.
+     - Latch removed; the second stage above gives the speed instead.
+   * - Parking the mirror's diode node low in power-down, to stop the enable
+       pulse, drew 46 uA through the clamp and kicked sense to 1.35 V at
+       enable
+     - The clamp, the mirror and the pair then form a path to ground, and
+       MN1's inverted channel couples into sense.
+     - Dropped. The enable pulse stays open (section 1).
+   * - Whole-pixel runs stopped at 'timestep too small' again with the new
+       comparator, at slow in function and at fast in deadtime
+     - The charge tolerance (chgtol) defaults to 1e-14 C, above the 6 to
+       9 fC that the sense node swings, so the truncation error of the
+       fF-level nodes was never controlled, the step grew and Newton failed
+       at the next event. The bias source's clipped expression of v(pd) had
+       a kink where pd rests, which stopped function at slow on its own.
+     - chgtol 1e-16 with gear at reltol 1e-4, and the bias source is a
+       linear function of an inverter of pd. reltol 1e-5 is no longer
+       needed. chgtol 1e-15 still stopped function at typ and sf, carry_7f
+       at slow and sf and deadtime at sf; trtol 1 at reltol 1e-4 stopped
+       function at slow.
+   * - The reset node error read 5.5 mV at the release (deadtime, slow)
+     - The reset gate's edge kicks the node by about 5 mV as the switch
+       opens, and the figure was taken at the gate's midpoint.
+     - Taken 1 ns before the release, where it reads 0.1 to 0.4 mV.
+   * - The spike-width measure voided every F1 run on the earlier circuit
+     - pulses.ctl needs each pulse to fall, and the F1 spike never did.
+     - widest.ctl ends a pulse still high at the end of the window.
+   * - Without the counter memory's inner start values, function, memory and
+       wake stopped within 2 ns at fs
+     - A start from 0 V (uic) on every slice node.
+     - The start values stay. They name the extracted nets (xslice0_b),
+       because signoff does not rename probes of the drawn cell below the
+       pixel's SPICE level (signoff/pending, pixel_schematic_benches).
+   * - A first drawn counter memory counted at fast only (rcm, 256 errors
+       at typ, slow, sf and fs; B's excursion 34 to 51%)
+     - The slices were spread over 12 by 74 um, so the control lines
+       carried 25 to 39 fF and a, b, s and q 15 to 23 fF, against the 0.3
+       to 2 fF wire estimates that the driver and the write path were sized
+       for. At typ phase_w was high for 0.5 ns of a 5 ns spike.
+     - Redrawn in four rows per cell with one hand-chosen track per net
+       (4,091 um2, 542 fF of wiring), and the driver's phase, hold and
+       enable stages, the sum gate and the write path resized for the drawn
+       loads. rcm passes at every corner.
+   * - Control lines at 50 to 65 fF in the redrawn array
+     - Sidewall coupling between lines 0.45 um apart over 146 um.
+     - Lines spaced 1.2 um apart, 17 to 34 fF. The 10 to 15 fF target is
+       not met.
+   * - Magic's extraction ran for over 16 minutes without finishing
+     - A 0.26 um wide Metal1 rectangle from an NMOS pin up to its via.
+     - A 0.2 um Metal1 line with a 0.22 um pad at the via.
+   * - Power-down current 48.6 nA at fast against the 50 nA limit
+       (powerdown, extracted counter memory: comparator 1.6, decode 5.5,
+       reset chain 3.0 and counter memory 38.3 nA, from a transient with
+       each block on its own supply)
+     - The resized counter memory: wider sum gate, write path and driver,
+       and the minimum-length PMOS pass gates of the read and write paths,
+       which see the full supply between a stored one and the column held
+       low.
+     - Met, with 1.4 nA of margin. The counter memory is over its 20 nA
+       target, and stacking the phase_w and phase_a_b pull-ups and
+       narrowing the sum gate's PMOS are the next steps.
+   * - Off PMOS made short for leakage leaked more than long ones
+     - In this kit a longer channel lowers the NMOS threshold (0.52 nA at
+       L = 0.13 um against 5.5 nA at 0.5 um, w = 0.15 um, ff, 85 C,
+       1.32 V), but raises the PMOS one (0.70 nA at 0.13 um, 0.12 nA at
+       0.5 um, 0.054 nA at 1 um). These are single-device operating points
+       from the kit's models, run while the counter memory was resized.
+     - Off NMOS are of minimum length or stacked, and off PMOS are long or
+       stacked.
+   * - The first layout script read the netlists and routed them through
+       channels
+     - A general router, which the project does not use.
+     - Rewritten with every device and track written in the script.
+   * - Reset of 4.51 ns at ff, 1.32 V, -20 C against the 5 ns row (deadtime,
+       corner crossing record, run A)
+     - The starved stages are fastest at fast and cold, which no sign-off
+       corner combines.
+     - Both timer loads widened by 25% (1.25/1 um), 5.18 ns there and
+       9.0 ns at slow.
+   * - deadtime and wake stopped within 2 ns at 85 C and 1.08 V (ss and ff),
+       and deadtime at fs once the timer changed
+     - A uic start with the reference lines and the sense node at 0 V.
+     - The fixture starts vc, vref and sense at their levels. The leakage
+       bench still does not finish there (signoff/pending).
+

@@ -7,10 +7,14 @@ cells B0 to B7 and dynamic cells A0 to A7, in place of flip-flops. Every
 device is a 1.2 V sg13_lv MOS.
 
 Photocurrent discharges the sense node from VC = 0.95 V. When the node falls
-to VREF = 0.65 V the comparator fires, a latched three-stage chain turns the
-reset PMOS on until the node is back at VC, and the delayed pulse (the spike)
-makes the RCM write A + 1 into B. A then follows B again through B's read
-buffer. B0 to B7 are read and written through pass gates on eight columns.
+to VREF = 0.65 V the comparator fires, the reset chain latches the decision
+and turns the reset PMOS on at once, and the same pulse (the spike) makes
+the RCM write A + 1 into B. Two starved stages time the spike to 5 to 12 ns,
+and the spike quenches the comparator to its not-firing state, so that a
+spike always ends at its own width even when the array's bias line has been
+grounded by a power-down. A then follows B again through B's read buffer.
+B0 to B7 are read and written through pass gates on eight columns. The RCM
+is drawn in Magic, and every pixel bench simulates its extracted layout.
 
 ```
  light -> [photodiode] -> sense --+--> [comparator] -- fire_raw --> [mode_decode] -- fire --> [reset_chain] -- spike --> [rcm]
@@ -20,46 +24,73 @@ buffer. B0 to B7 are read and written through pass gates on eight columns.
 
 ## 1 Results
 
-All figures below come from the schematic (transistors with estimated wire
-loads; nothing is drawn yet), from the run named in the last column. Rows
-that stand open are listed in signoff/pending with their reasons.
+The comparator, mode_decode and reset_chain are simulated from their
+schematics with estimated wire loads, and the RCM from its extracted layout
+(capacitance only) in every pixel bench. Every figure below was made by the
+CI run of commit 773ced3 on 2026-12-23 (`bash .ci/run` on a clean clone with
+an empty HOME, 34.7 minutes of wall time), whose reports are
+build/signoff/toktally and build/signoff/rcm. Rows that stand open are
+listed in signoff/pending with their reasons.
 
 The following table gives the worst value of each row over the corners it
-runs at (typ, slow, fast, sf and fs unless a corner is named). Every figure
-was made by the CI run of commit 7876dcd on 2026-12-22 (`bash .ci/run` on a
-clean clone), from the schematic; its report is build/signoff/toktally.
+runs at (typ, slow, fast, sf and fs unless a corner is named).
+
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| Function, readout minus spikes | 0 counts | 0 | every corner | extracted RCM |
+| Function, spikes in the window | at least 8 | 14 | fs | extracted RCM |
+| Memory, bits wrong over four words | 0 bits | 0 | every corner | extracted RCM |
+| Carry 0x7F, miscount | 0 counts | 0 | every corner | extracted RCM |
+| Carry 0x7F, firing rate | at least 5 MHz | 7.31 MHz | fs | extracted RCM |
+| Carry 0xFF, miscount | 0 counts | 0 | every corner | extracted RCM |
+| Carry 0xFF, firing rate | at least 5 MHz | 7.31 MHz | fs | extracted RCM |
+| Dead time at 5 MHz | at most 100 ns | 21.0 ns | slow | extracted RCM |
+| Mismatch, miscounts and misreads, 60 samples | 0 counts | 0 | slow | extracted RCM |
+| Mismatch, lowest firing rate of 60 samples | at least 1 MHz | 1.214 MHz | slow | extracted RCM |
+| Comparator offset sigma, 60 samples | at most 6 mV | 4.06 mV | fs | schematic |
+| Power at 1.21 MHz firing | at most 8 uW | 3.85 uW | typ | extracted RCM |
+| Power-down current | at most 50 nA | 48.6 nA | fast | extracted RCM |
+| Retention after 100 us of power-down | 0 bits | 0 | fast | extracted RCM |
+| Wake-up with 20 mV of overdrive | at most 500 ns | 77.7 ns | slow | extracted RCM |
+| Count after wake-up | 0 counts | 0 | slow | extracted RCM |
+| Reset switch off current (stretch) | at most 10 pA | 1.56 pA | fast | reset chain alone |
+| RCM alone, 0x7C and 0xFC counted through both carries | 0 counts | 0 | every corner | extracted RCM |
+
+The project's own rows are given in the following table.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Function, readout minus spikes | 0 counts | 0 | every corner |
-| Function, spikes in the window | at least 8 | 11 | fs |
-| Memory, bits wrong over four words | 0 bits | 0 | every corner |
-| Carry 0x7F, miscount | 0 counts | 0 | every corner |
-| Carry 0x7F, firing rate | at least 5 MHz | 5.89 MHz | fs |
-| Carry 0xFF, miscount | 0 counts | 0 | every corner |
-| Carry 0xFF, firing rate | at least 5 MHz | 5.89 MHz | fs |
-| Dead time at 5 MHz | at most 100 ns | 48 ns | slow |
-| Mismatch, miscounts and misreads, 60 samples | 0 counts | 0 | slow |
-| Mismatch, lowest firing rate of 60 samples | at least 1 MHz | 1.091 MHz | slow |
-| Comparator offset sigma, 60 samples | at most 6 mV | 2.64 mV | fs |
-| Power at 1.07 MHz firing | at most 8 uW | 1.63 uW | typ |
-| Power-down current | at most 50 nA | 34.1 nA | fast |
-| Retention after 100 us of power-down | 0 bits | 0 | fast |
-| Wake-up with 20 mV of overdrive | at most 500 ns | 143 ns | slow |
-| Count after wake-up | 0 counts | 0 | slow |
-| Reset switch leakage (stretch) | at most 10 pA | -0.016 pA | fast |
+| Dead time at the 5 nA slope | at most 45 ns | 36.8 ns | fs |
+| Reset width | at least 5 ns | 7.39 ns | typ |
+| Node at the wake-up release, from VREF - 20 mV | at most 2 mV | 0.67 mV | slow |
 | Mode race: count error, change, runts | 0, 0 to 1, 0 | 0, 0 to 1, 0 | slow, fast |
+| Mode race at the mutex's decision point (-2.402 ns) | 0 runts | 0 | slow |
+| Power-down during a spike: count error, change, wide spikes | 0, 0 to 1, 0 | 0, 1, 0 | slow, fast |
+| Power-down during a spike: run, hold, node from VC | 10%, 90%, 5 mV | 0.0002%, 100%, 1.01 mV | slow, fast |
+| Power-down during a spike: second window error, count | 0, at least 1 | 0, 4 | slow, fast |
 
-The reset leakage figure is the pixel's whole leakage into the sense node at
-20 mV above VREF (reset switch, comparator gate and junctions), net of the
-photodiode's own; it is negative because the node loses more charge than the
-reset switch supplies. The linearity and agreement rows (model) and the
-sequencer and flow rows are not built yet and stand open.
+The figures without a row are given in the following table, per corner.
+
+| Figure | typ | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| Dead time at 1 nA, ns | 56.1 | 53.4 | 63.6 | 50.0 | 62.6 |
+| Dead time at 300 pA, ns | 99.8 | 84.9 | 105.2 | 85.9 | 98.0 |
+| Charge per spike, VC to VREF, fC | 8.46 | 8.45 | 8.69 | 8.28 | 9.73 |
+| B's largest excursion when phase_a rises, pixel, % of vdd | 8.2 | 7.0 | 9.2 | 7.2 | 8.5 |
+| B's largest excursion, RCM alone with 5 ns spikes, % of vdd | 8.1 | 14.4 | 9.1 | 7.0 | 8.3 |
+
+The node's net leakage (reset switch, comparator gate and junctions, less
+the photodiode's own) is +0.72 pA at fast, charging the node. The drawn RCM
+measures 148.8 by 27.5 um (4,091 um2), passes DRC and LVS, and carries
+542 fF of wiring. The crossings of the ranges are recorded in the corner
+crossing record. The linearity and agreement rows (model) and the sequencer
+and flow rows are not built yet and stand open.
 
 ## 2 Getting started
 
-The project needs ngspice, xschem, GNU make, Python 3, the IHP SG13G2 PDK
-under `$PDK_ROOT` and `signoff`, the sign-off command of this machine. Only a
+The project needs ngspice, xschem, Magic, Netgen, KLayout, GNU make,
+Python 3, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`, the sign-off
+command of this machine. Only a
 run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending.
 
@@ -68,8 +99,9 @@ the readout error, the spike count and the dead time):
 
     make function-typ
 
-All tests, as CI runs them (netlists, measurement tests, and `signoff run`
-whole on each configuration in signoff/):
+All tests, as CI runs them (netlists, the RCM layout, measurement tests, and
+`signoff run` whole on each configuration in signoff/, then the pending
+list):
 
     bash .ci/run
 
@@ -81,10 +113,20 @@ The following table lists where each part lives.
 |---|---|
 | xschem/ | leaf cells: comparator, reset_chain, mode_decode, rcm_driver, rcm_slice |
 | spice/ | hand-written levels above them: rcm, toktally_pixel |
+| layout/ | the Magic script that draws the RCM, and its picture script |
 | benches/ | one ngspice deck per row, the shared fixture and measurement scripts |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the two configurations and the pending list |
+| sweeps/ | the corners at the crossings of the ranges, outside CI |
 | tests/ | measurement tests (cases/) and planted faults (faults/) |
-| doc/ | design review, failures, CI time and the mode race sweep |
+| doc/ | design review, failures, CI time, mode race and corner crossing records, RCM layout picture |
 
-`make mode-race` runs the full mode race sweep outside CI; its results are in
-the mode race sweep record (section 2).
+The longer runs are make targets outside CI, and their results, misses
+included, are recorded in doc/. They are given in the following table.
+
+| Target | Runs | Record |
+|---|---|---|
+| `make layout` | the RCM layout into build/layout/rcm.gds (CI runs it too) | |
+| `make layout-picture` | doc/rcm_layout.png | |
+| `make -j4 mode-race` | gr and power_down edges bisected to the mutex's decision point | mode race record, section 2 |
+| `make pd-race-long` | power-down during a spike, read out after 100 us | mode race record, section 3 |
+| `make crossings` | each block's shortest bench at the crossings of the ranges | corner crossing record |

@@ -35,9 +35,9 @@ vrd   read_in  0  0
 
 .control
 save i(vforce) i(vdiode) i(vswitch)
-let t_end = 1u
-let t_max = 2n
-.include run.ctl
+* Always from an operating point: a uic start stalls at 85 C and 1.08 V, and
+* the idle chain and the forced nodes have one operating point.
+tran 1n 1u 0 2n
 meas tran i_switch avg i(vswitch) from=0.8u to=1u
 meas tran i_node avg i(vforce) from=0.8u to=1u
 meas tran i_diode avg i(vdiode) from=0.8u to=1u

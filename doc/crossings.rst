@@ -238,11 +238,44 @@ the 15% design target, with no count error. The power-down current reaches
 48.6 nA at fast, inside the 50 nA limit, and is taken apart in the design
 failure record (section 5).
 
-4 Not run
-=========
+4 Reset switch leakage
+======================
 
 The leakage bench did not finish within signoff's time-out at ss_hot_low
-and ff_hot_low (run A) or at fs, ss_hot_low and ff_hot_low (run C). Its
-reset chain alone and the forced node start from 0 V there, and the cause
-was not found. Its row runs at fast only, where it starts from an operating
-point and finished in every run. The item stands in signoff/pending.
+and ff_hot_low (run A) or at fs, ss_hot_low and ff_hot_low (run C), where
+it started from 0 V (a uic start). It now always starts from an operating
+point, which its idle chain and forced nodes have, and run D
+(`signoff sim sweeps/pixel.toml leakage --corner
+ss_hot_low,ff_hot_low,fs,fast,slow -j 5`, after commit 82fb457) finished at
+every corner. The reset switch's off current is given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Off current, pA
+     - Node's net leakage, pA
+   * - slow
+     - 0.007
+     - -0.14
+   * - ss_hot_low
+     - 0.79
+     - 0.63
+   * - fs
+     - 1.44
+     - 0.66
+   * - fast
+     - 1.56
+     - 0.72
+   * - ff_hot_low
+     - 33.9
+     - 32.6
+
+At ff, 1.08 V and 85 C the switch leaks 33.9 pA, over the 10 pA of the
+stretch row, which the specification sets at fast (1.32 V) and 85 C, where
+it is 1.56 pA. At the low supply the switch's gate sits only 0.13 V above
+its source at VC, so the PMOS is less far below its threshold. The stretch
+row gates nothing, and the case stands in signoff/pending with its figure.
+A gate driven above vdd, or a longer or stacked switch, would be the fix,
+at some cost in the node's capacitance and the reset's speed.

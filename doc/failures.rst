@@ -273,6 +273,11 @@ memory; each entry names its bench.
    * - deadtime and wake stopped within 2 ns at 85 C and 1.08 V (ss and ff),
        and deadtime at fs once the timer changed
      - A uic start with the reference lines and the sense node at 0 V.
-     - The fixture starts vc, vref and sense at their levels. The leakage
-       bench still does not finish there (signoff/pending).
+     - The fixture starts vc, vref and sense at their levels, and the
+       leakage bench always starts from an operating point.
+   * - Reset switch off current 33.9 pA at ff, 1.08 V, 85 C against the
+       10 pA stretch row (leakage, corner crossing record, run D)
+     - At the low supply the off switch's gate is only 0.13 V above VC.
+     - Open, listed in signoff/pending. The stretch row's corner (fast,
+       1.32 V) reads 1.56 pA.
 

@@ -302,7 +302,8 @@ repairs above were built and have not been given to a separate reviewer.
      - The comparator's tail is 2 uA, and the bench's generator gives
        20 uA into twenty unit diodes, still ten times the tail.
      - The decision at the 5 nA slope (dead_time_5na, 30.5 to 36.8 ns in
-       CI). Power at 1.21 MHz is 3.85 uW against 8 uW.
+       the CI run of commit 773ced3). Power at 1.21 MHz is 3.85 uW against
+       8 uW in the same run.
    * - C3
      - Off PMOS that see the supply in power-down are long or stacked, and
        only off NMOS are of minimum length or stacked.

@@ -8,9 +8,13 @@ The figures of sections 1 to 3 come from block-level decks run on
 2026-12-22 while each cell was designed (one deck per cell at the five
 corners, kept outside the repository and not rerun since); those of
 section 4 come from the pixel benches under benches/ on the same day. Those
-of section 5 come from the pixel benches and block decks of the working tree
-of 2026-12-22 that added the quench, the timed reset and the drawn counter
-memory; each entry names its bench.
+of section 5 come from the working trees of 2026-12-22 and 2026-12-23 that
+added the quench, the timed reset and the drawn counter memory. Where an
+entry names a bench, the figure is from that pixel bench or from the corner
+crossing record's runs. The comparator's decision times, its latch and
+diode-node trials, the counter memory's load trials and the single-device
+leakage figures come from block decks kept outside the repository and not
+rerun since.
 
 1 Comparator
 ============

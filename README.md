@@ -9,7 +9,8 @@ device is a 1.2 V sg13_lv MOS.
 Photocurrent discharges the sense node from VC = 0.95 V. When the node falls
 to VREF = 0.65 V the comparator fires, the reset chain latches the decision
 and turns the reset PMOS on at once, and the same pulse (the spike) makes
-the RCM write A + 1 into B. Two starved stages time the spike to 5 to 12 ns,
+the RCM write A + 1 into B. Two starved stages time the spike (5.2 to 12 ns
+over the corners and their crossings, in the corner crossing record),
 and the spike quenches the comparator to its not-firing state, so that a
 spike always ends at its own width even when the array's bias line has been
 grounded by a power-down. A then follows B again through B's read buffer.

@@ -30,8 +30,9 @@ schematics with estimated wire loads, and the RCM from its extracted layout
 (capacitance only) in every pixel bench. Every figure below was made by the
 CI run of commit 773ced3 on 2026-12-23 (`bash .ci/run` on a clean clone with
 an empty HOME, 34.7 minutes of wall time), whose reports are
-build/signoff/toktally and build/signoff/rcm. Rows that stand open are
-listed in signoff/pending with their reasons.
+build/signoff/toktally and build/signoff/rcm. The CI run of commit aa5113a
+on the same day (34.6 minutes, 248 CPU-minutes) gave the same table. Rows
+that stand open are listed in signoff/pending with their reasons.
 
 The following table gives the worst value of each row over the corners it
 runs at (typ, slow, fast, sf and fs unless a corner is named).

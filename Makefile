@@ -8,7 +8,8 @@ NETLIST  := build/netlist
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists function-typ unit signoff test mode-race pd-race-long crossings clean
+.PHONY: all netlists function-typ unit signoff test mode-race pd-race-long crossings \
+        pixel-linearity logic flow comparator-picture plot-tools carry-plot rate-plot clean
 
 all: netlists
 
@@ -46,10 +47,18 @@ layout-picture: layout
 function-typ: netlists layout
 	signoff sim signoff/toktally.toml function --corner typ
 
+# sequencer's testbench and reset test in Icarus, and its flow
+logic:
+	bash benches/logic_bench.sh sequencer
+	bash benches/logic_bench.sh reset
+
+flow:
+	bash flow/run_flow.sh
+
 # measurement code against known answers
 unit:
 	python3 -m unittest -v tests.test_measure tests.test_widest tests.test_race_bisect \
-	    tests.test_excursion_edges
+	    tests.test_excursion_edges tests.test_model
 
 # every configuration, whole; only SIGNOFF PASS is signed off
 signoff: netlists layout
@@ -95,6 +104,55 @@ crossings: netlists layout
 	-signoff sim sweeps/rcm.toml rcm --corner $(CROSSING_CORNERS) \
 	    -j 4 --out build/crossings/rcm > build/crossings/rcm.txt
 	cat build/crossings/pixel.txt build/crossings/rcm.txt
+
+# transistor pixel at the 13 linearity currents at typ beside the model,
+# outside CI; recorded in the model record
+pixel-linearity: netlists layout
+	@mkdir -p build/linearity
+	signoff sim signoff/toktally.toml model --corner typ --out build/linearity/model
+	python3 benches/pixel_rates.py build/linearity/model/spec/model/typ \
+	    --out build/linearity/pixel --jobs 4 | tee build/linearity/results.txt
+
+# picture of the comparator schematic for the documents, outside CI; the
+# kit's xschemrc follows $PDK, so it is pinned to the IHP kit here
+comparator-picture: xschem/comparator.sch
+	@mkdir -p $(HOME)/.xschem
+	command -v xvfb-run > /dev/null || { apt-get update && apt-get install -y xvfb; }
+	rm -f doc/comparator_schematic.png
+	PDK=ihp-sg13g2 xvfb-run -a xschem -q --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	    --command 'xschem print png $(abspath doc/comparator_schematic.png) 3300 1000 -1040 -640 2860 540' \
+	    $< < /dev/null
+	@test -s doc/comparator_schematic.png
+
+# plots for the documents, outside CI; matplotlib comes from Debian and runs
+# under the system interpreter
+PLOT_PYTHON := /usr/bin/python3
+CARRY_RUN   := build/plots/carry/spec/carry_7f/slow
+CARRY_WAVES := build/plots/carry_waves
+CARRY_NODES := v(sense) v(vref) v(vdd) v(xdut.spike) \
+               $(foreach bit,0 1 2 3 4 5 6 7,v(xdut.xrcm.xslice$(bit)_b))
+
+plot-tools:
+	$(PLOT_PYTHON) -c 'import matplotlib' 2> /dev/null || \
+	    { apt-get update && apt-get install -y python3-matplotlib; }
+
+# the slow carry run, then its deck again with the waves written out
+carry-plot: netlists layout plot-tools
+	rm -rf build/plots/carry $(CARRY_WAVES)
+	signoff sim signoff/toktally.toml carry_7f --corner slow --out build/plots/carry
+	mkdir -p $(CARRY_WAVES)
+	cp $(CARRY_RUN)/cells.spice build/plots/carry/spice/.spiceinit $(CARRY_WAVES)/
+	awk '/^\.endc/ { print "set wr_singlescale"; print "set wr_vecnames"; \
+	    print "wrdata carry_7f.txt $(CARRY_NODES)" } { print }' $(CARRY_RUN)/run.sp > $(CARRY_WAVES)/run.sp
+	cd $(CARRY_WAVES) && ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	$(PLOT_PYTHON) doc/plots/plot_carry.py $(CARRY_WAVES)/carry_7f.txt --out doc/carry_7f_slow.png
+
+# rate against photocurrent at every corner from the model bench of a whole
+# run (MODEL_RUN=<out>/spec/model for a signoff sim run)
+MODEL_RUN ?= build/signoff/toktally/spec/model
+rate-plot: plot-tools
+	$(PLOT_PYTHON) doc/plots/plot_rates.py $(MODEL_RUN) --out doc/rate_vs_current.png
 
 clean:
 	rm -rf build

@@ -15,12 +15,10 @@
 .include preload.spice
 
 * bench switch that sets the node
-vstart  start 0  {vref + lead}
-vset    set_in 0  pwl(0 0  150n 0  150.1n {vdd}  {t_open} {vdd}  {t_open + 0.1n} 0)
-xbset   set   set_in vdd_bench 0  sg13g2_buf_1
-xiset   set_b set    vdd_bench 0  sg13g2_inv_1
-xswn    start set   sense 0          sg13_lv_nmos w=0.15u l=0.13u ng=1
-xswp    start set_b sense vdd_bench  sg13_lv_pmos w=0.15u l=0.13u ng=1
+.param preset_level = {vref + lead}
+.param preset_on    = 150n
+.param preset_off   = {t_open}
+.include node_preset.spice
 
 vgr   gr_in    0  pwl(0 0  100n 0  100.1n {vdd})
 vpd   pd_in    0  0

@@ -19,12 +19,10 @@
 .csparam preload = {preload}
 
 * bench switch that sets the node
-vod     od 0  {vref - 0.02}
-vset    set_in 0  pwl(0 0  220n 0  220.1n {vdd}  370n {vdd}  370.1n 0)
-xbset   set   set_in vdd_bench 0  sg13g2_buf_1
-xiset   set_b set    vdd_bench 0  sg13g2_inv_1
-xswn    od set   sense 0          sg13_lv_nmos w=0.15u l=0.13u ng=1
-xswp    od set_b sense vdd_bench  sg13_lv_pmos w=0.15u l=0.13u ng=1
+.param preset_level = {vref - 0.02}
+.param preset_on    = 220n
+.param preset_off   = 370n
+.include node_preset.spice
 
 vgr   gr_in    0  pwl(0 0  {t_gr} 0  {t_gr + 0.1n} {vdd}  {t_stop} {vdd}  {t_stop + 0.1n} 0)
 vpd   pd_in    0  pwl(0 {vdd}  {t_wake} {vdd}  {t_wake + 0.1n} 0)

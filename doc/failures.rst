@@ -285,3 +285,34 @@ rerun since.
      - Open, listed in signoff/pending. The stretch row's corner (fast,
        1.32 V) reads 1.56 pA.
 
+
+6 Model, sequencer and flow
+===========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model fired its first spike after a gr low time early (52 ns
+       against 952 ns for 10 nA after 1 us), or never again once the held
+       time's charge passed the trip charge (sequencer testbench, and the
+       model's known-answer test of a held node)
+     - The model credited the node with the photocurrent's charge over the
+       whole time gr had been low, because it asked whether the node was
+       free at the end of an interval and not at its start.
+     - Only an interval free from its start counts, and a node that was
+       held starts its ramp at VC. The unit test keeps the case.
+   * - The dead time at 300 pA read 85 to 105 ns from the VREF crossing
+       (deadtime bench), and would have put a 1/Iph term into td
+     - The comparator trips 0.4 to 1.3 mV below VREF, and the node takes
+       50 ns or more at 300 pA to cover that.
+     - The model bench times the dead time from the comparator's DC trip
+       level and counts the ramp to it as charge, which gives 40 to 55 ns
+       at 300 pA.
+   * - A KLayout DRC of the sequencer's block gave 15 markers
+     - The kit's density rules, written for a filled chip.
+     - The flow script runs the kit's deck with its density rules off and
+       counts every other marker.

@@ -1,0 +1,382 @@
+=============================================================================
+datasheet.rst : toktally pixel macro datasheet
+=============================================================================
+
+1 Description
+=============
+
+toktally is a hard macro for a digital-pixel image sensor on IHP SG13G2. It
+is one self-resetting spiking pixel that turns photocurrent into an exact
+8-bit count. The count is held in a reconfigurable counter memory (RCM), a
+ripple XOR incrementer with eight static cells (B0 to B7) and eight dynamic
+cells (A0 to A7), and not in flip-flops. Every device is a 1.2 V sg13_lv
+MOS, and the pixel runs from a supply anywhere between 1.08 and 1.32 V with
+fixed reset and threshold levels.
+
+Photocurrent discharges the sense node from VC (0.95 V). When the node
+falls to the comparator's trip level, which lies within 1.3 mV of VREF
+(0.65 V), the comparator fires, the reset chain latches the decision and
+turns the reset PMOS on at once, and the same pulse (the spike) makes the
+RCM write A + 1 into B. Two starved stages time the spike, and the spike
+quenches the comparator to its not-firing state without bias, so a spike
+always ends at its own width even when the array's bias line has been
+grounded by a power-down. A then follows B again through B's read buffer.
+The count is read and written on eight column lines through pass gates, so
+a column of pixels can share them.
+
+The firing period is
+
+    T = C (VC - VTRIP) / (Iph - Ileak) + td(Iph)
+
+where C (VC - VTRIP) is the charge that one period removes from the node,
+Ileak is the node's net leakage (positive towards VC) and td is the dead
+time from the trip to the release of the reset. The rate is close to
+proportional to the photocurrent, and td bends it away from a straight
+line. The count after a window is the number of spikes in it, modulo 256.
+
+2 Block diagram
+===============
+
+The blocks and their main signals are shown below. The comparator, the mode
+decoder and the reset chain are schematics. The RCM is drawn, and every
+pixel figure of section 6 simulates its extracted layout.
+
+::
+
+    light -> [photodiode] -> sense --+--> [comparator] -- fire_raw --> [mode_decode] -- fire --> [reset_chain] -- spike --> [rcm]
+                                     ^        ^    ^                      ^     |  run, hold        |                  |
+                  vc -- reset PMOS --+      vref  vbn         gr, power_down    +-------------------+           bit0..bit7
+
+The sequencer of section 4.3 is synthesised logic for the array's
+periphery. It drives gr, power_down, read, write and the column drivers of
+a column of pixels.
+
+3 Ports
+=======
+
+The pixel's ports are given in the following table.
+
+============  =============  ==================================================
+Port          Direction      Description
+============  =============  ==================================================
+vdd, vss      supply         1.08 to 1.32 V
+vc            analog in      reset level, 0.95 V, fixed while vdd moves
+vref          analog in      firing threshold, 0.65 V
+vbn           analog in      comparator tail bias from the array's bias line
+sense         analog         sense node, the photodiode connects here
+gr            digital in     integration window, low holds the node at VC
+power_down    digital in     turns the comparator off and keeps the count
+read          digital in     drives B0 to B7 onto the column lines
+write         digital in     writes the column lines into B and A
+bit0 to bit7  digital inout  column lines, shared by a column of pixels
+============  =============  ==================================================
+
+Every figure of section 6 was simulated with the following bench around
+the pixel. vc is fed through 1 kOhm and vref and vbn through 10 kOhm of
+rppd onto cap_cmim lines of 1 pF (vc, vref) and 2 pF (vbn). vbn comes from
+20 uA into twenty kit NMOS diodes, ten times the comparator's tail, which
+is turned off and grounded in power-down. The photodiode is a 20 fF
+dantenna junction beside a current source. Each column line carries 150 fF
+with a kit tri-state buffer for writes and a kit inverter as the next
+stage, and the mode inputs come through kit buffers.
+
+4 Modes and timing
+==================
+
+4.1 Modes
+---------
+
+The modes are given in the following table. read and write are used only
+while gr is low, and never together.
+
+=============  ==========  ==  ====  =====  ============  ============  ====================
+Mode           power_down  gr  read  write  Comparator    Sense node    Count
+=============  ==========  ==  ====  =====  ============  ============  ====================
+Power-down     1           0   0     0      off, clamped  held at VC    kept
+Idle           0           0   0     0      off, clamped  held at VC    kept
+Integrate      0           1   0     0      on            free-running  one more per spike
+Read           0           0   1     0      off           held at VC    B drives the column
+Write (clear)  0           0   0     1      off           held at VC    B and A take the column
+=============  ==========  ==  ====  =====  ============  ============  ====================
+
+A change of gr or power_down never cuts a spike short or stretches one. A
+mutex decides between the change and a rising fire, so a spike either
+completes at its full width or never starts, and every such count moves by
+0 or 1. The count is random at power-up and has meaning only after a column
+write. Note that power_down with gr high leaves the node free and the
+comparator off, so the node discharges and the pixel fires once at wake.
+The sequencer never does this, and the model follows it.
+
+4.2 Timing
+----------
+
+The timing that the array must give the pixel is given in the following
+table. The wake-up time is the specification's limit. The guard covers the
+dead time of a spike that the mutex granted just before gr fell.
+
+===================================  ======  ======================================
+Interval                             Least   Reason
+===================================  ======  ======================================
+power_down fall to gr rise           500 ns  bias line settling and wake-up
+column word to write rise            50 ns   column line settling, 150 fF
+write pulse                          80 ns   B written through the column
+write fall to column released        30 ns   hold of the written word
+gr fall to read, write, power_down   150 ns  a spike in flight completes
+read rise to column sampled          200 ns  column read settling, 150 fF
+===================================  ======  ======================================
+
+4.3 Sequencer
+-------------
+
+The sequencer (rtl/toktally_sequencer.sv) orders one frame per request:
+power-down released, wake, a column write of 0 that clears the count, the
+gr window, the guard, and readout, then power-down again. It resets into
+power-down with every output low but power_down. rst_n asserts at once and
+is released through two flip-flops, so every state flip-flop leaves reset
+on the same clock edge. frame_request must be synchronous to clk and is
+ignored while busy is high. Every control output comes from a flip-flop.
+Its ports are given in the following table.
+
+=============  =========  =====  ===================================================
+Port           Direction  Width  Function
+=============  =========  =====  ===================================================
+clk            in         1      clock
+rst_n          in         1      asynchronous reset, active low
+frame_request  in         1      starts a frame when idle
+power_down     out        1      pixel power-down, high when idle and in reset
+gr             out        1      integration window
+read           out        1      pixel drives its count onto the column
+write          out        1      count follows the column
+column_drive   out        1      enable of the column's tri-state drivers
+column_word    out        8      word driven for the clear, always 0
+column_in      in         8      column as read, sampled on the edge that ends read
+count          out        8      captured count, 0 after reset
+count_valid    out        1      count captured, cleared by the next accepted request
+busy           out        1      frame in progress
+=============  =========  =====  ===================================================
+
+The times are parameters in ns, each rounded up to whole clock cycles with
+at least one cycle a phase. Their defaults are given in the following
+table.
+
+===============  =========  ===============  ====================================
+Parameter        Default    Cycles at 20 ns  Meaning
+===============  =========  ===============  ====================================
+CLOCK_NS         20         -                clock period (50 MHz)
+WINDOW_NS        1,000,000  50,000           gr high (1 ms)
+WAKE_NS          500        25               power_down fall to column drivers on
+COLUMN_SETUP_NS  50         3                drivers on to write rise
+WRITE_NS         80         4                write pulse
+WRITE_HOLD_NS    30         2                write fall to drivers off
+GUARD_NS         150        8                gr fall to read rise
+READ_SETTLE_NS   200        10               read rise to capture
+===============  =========  ===============  ====================================
+
+At the defaults a frame runs as given in the following table, from the
+clock edge that samples the request. One more cycle, with the drivers off
+and gr low, sits before gr rises.
+
+==========  =================================================================
+Time, ns    Event
+==========  =================================================================
+0           power_down falls, busy rises
+500         column drivers on with word 0
+560         write rises
+640         write falls
+680         drivers off
+700         gr rises
+700 + W     gr falls, W being the window
++160        read rises
++200        count_valid rises, read falls and power_down rises
+==========  =================================================================
+
+5 Model
+=======
+
+The real-number model (model/toktally_model.sv) takes the photocurrent as a
+real and gr, power_down, read, write and the column, and gives the spikes,
+the count and the column readout, wake-up after power-down and retention
+through it. It computes the period of section 1, with td interpolated in
+log(Iph) between the dead times at 300 pA, 1 nA and 5 nA and held at the end
+values outside them. A spike cannot end earlier than the wake-up time after
+power_down falls. Its supply current is the integrating or the power-down
+current, with no charge per spike. The readout is ideal, so column settling
+is left to the sequencer's READ_SETTLE_NS.
+
+The model bench (benches/model_bench.py) runs at each corner and takes
+every parameter from block simulations of that corner, through the
+sign-off command's header and netlist, with the RCM extracted. The trip
+level comes from a DC sweep of the comparator alone. The dead times come
+from the whole pixel with its node set just above the trip level and timed
+from the node's crossing of it, and the charge from a whole ramp at 5 nA
+from the reset release to the next crossing. The node's net leakage and the
+integrating supply current come from the pixel integrating in the dark with
+its node forced half way between VC and the trip level, and the power-down
+current from a transient with power_down high. The wake-up time is that of
+the wake bench. The leakage includes the bench photodiode's own junction,
+so the rate has an offset at zero light. The parameters at each corner and
+the transistor pixel's rates at the 13 linearity currents beside the
+model's are given in the model record, sections 2 and 4.
+
+.. image:: rate_vs_current.png
+
+6 Electrical characteristics
+============================
+
+The electrical characteristics are given in the following tables, with
+the specification's limit, the worst value over the corners that the row
+runs at, and the netlist that the figure comes from. "Schematic, RCM
+extracted" means the comparator, mode decoder and reset chain from their
+schematics with estimated wire loads and the RCM from its extracted layout
+(capacitance only). The corners are typ (tt, 1.20 V, 27 C), slow (ss,
+1.08 V, -20 C, worst-case passives), fast (ff, 1.32 V, 85 C, best-case
+passives), sf (1.08 V, -20 C) and fs (1.08 V, 85 C), with VC = 0.95 V and
+VREF = 0.65 V at each. RUN_SENTENCE
+
+The counting and memory rows are given in the following table.
+
+============================================  =============  =========  ======  ========================
+Row                                           Limit          Worst      Corner  Netlist
+============================================  =============  =========  ======  ========================
+Readout minus spikes, step of light           0 counts       0          every   schematic, RCM extracted
+Spikes in the function window                 8 or more      14         fs      schematic, RCM extracted
+Bits wrong over 0x55, 0xAA, 0x00, 0xFF        0 bits         0          every   schematic, RCM extracted
+Miscount through 0x7F, 0x7C preloaded         0 counts       0          every   schematic, RCM extracted
+Miscount through 0xFF, 0xFC preloaded         0 counts       0          every   schematic, RCM extracted
+Firing rate in the carry benches              5 MHz or more  7.31 MHz   fs      schematic, RCM extracted
+Dead time at 5 MHz                            100 ns         21.0 ns    slow    schematic, RCM extracted
+Miscounts and misreads, 60 mismatch samples   0 counts       0          slow    schematic, RCM extracted
+Lowest firing rate of 60 mismatch samples     1 MHz or more  1.214 MHz  slow    schematic, RCM extracted
+RCM alone through both carries, 5 ns spikes   0 counts       0          every   extracted layout
+============================================  =============  =========  ======  ========================
+
+The analog, power and model rows are given in the following table.
+
+============================================  =============  =========  ======  ========================
+Row                                           Limit          Worst      Corner  Netlist
+============================================  =============  =========  ======  ========================
+Comparator offset sigma, 60 samples           6 mV           4.06 mV    fs      schematic
+Power at 1.21 MHz firing                      8 uW           3.85 uW    typ     schematic, RCM extracted
+Power-down supply current, node at reset      50 nA          48.6 nA    fast    schematic, RCM extracted
+Bits changed after 100 us of power-down       0 bits         0          fast    schematic, RCM extracted
+Wake-up, 20 mV of overdrive                   500 ns         77.7 ns    slow    schematic, RCM extracted
+Count after wake-up minus (preload + 1)       0 counts       0          slow    schematic, RCM extracted
+Reset switch leakage (stretch row)            10 pA          1.56 pA    fast    schematic
+Linearity, 300 pA to 5 nA                     3%             2.08%      slow    model
+Model against transistors, period at 1 nA     3%             0.137%     fs      model against RCM extracted
+============================================  =============  =========  ======  ========================
+
+The project's own rows, which hold the design's margins, are given in the
+following table.
+
+============================================  =============  =========  ======  ========================
+Row                                           Limit          Worst      Corner  Netlist
+============================================  =============  =========  ======  ========================
+Dead time at the 5 nA slope, from VREF        45 ns          36.8 ns    fs      schematic, RCM extracted
+Spike (reset) width                           5 ns or more   7.39 ns    typ     schematic, RCM extracted
+Node at the wake-up release                   2 mV           0.67 mV    slow    schematic, RCM extracted
+Mode change near a spike, count change        0 to 1         0 to 1     slow    schematic, RCM extracted
+Mode change near a spike, error and runts     0, 0           0, 0       slow    schematic, RCM extracted
+Power-down during a spike, wide spikes        0              0          slow    schematic, RCM extracted
+============================================  =============  =========  ======  ========================
+
+The sequencer's rows are given in the following table. They run once, with
+no corner, and the flow times the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty corners of the kit's standard cells.
+
+============================================  ==========  =========  =========================
+Row                                           Limit       Value      Source
+============================================  ==========  =========  =========================
+Failed checks of the testbench and model      0           0          RTL and model, Icarus
+Outputs unknown after reset                   0           0          RTL, Icarus
+Routing and DRC markers of the flow           0           0          routed layout
+Timing derate, early and late                 5% or more  5%         SDC of the flow
+Setup slack, slow                             0 or more   14.32 ns   routed layout, OpenSTA
+Hold slack, slow                              0 or more   0.302 ns   routed layout, OpenSTA
+Setup slack, fast                             0 or more   15.18 ns   routed layout, OpenSTA
+Hold slack, fast                              0 or more   0.105 ns   routed layout, OpenSTA
+============================================  ==========  =========  =========================
+
+Other figures of the design, without a row, are given in the following
+table per corner.
+
+===========================================  ======  ======  ======  ======  ======
+Figure                                       typ     slow    fast    sf      fs
+===========================================  ======  ======  ======  ======  ======
+Charge per period (model), fC                8.58    8.55    8.85    8.38    9.88
+Trip level below VREF (model), mV            0.75    0.35    1.26    0.45    1.05
+Dead time at 1 nA from the trip level, ns    36.8    44.4    35.2    38.2    38.9
+Dead time at 300 pA from the trip level, ns  42.5    55.0    40.2    47.3    43.7
+Supply current integrating, uA               2.60    2.25    3.05    2.42    2.73
+===========================================  ======  ======  ======  ======  ======
+
+The reset switch leaks 33.9 pA at ff, 1.08 V and 85 C, a crossing of the
+ranges outside the stretch row's corner (corner crossing record, section
+4). The stretch row gates nothing. Power-down current at fast is 48.6 nA
+against the 50 nA limit, of which the RCM takes 38.3 nA.
+
+7 Noise
+=======
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the noise of the firing period is an estimate. The model
+bench runs a .noise analysis of the comparator alone, held by a bench loop
+at the input level where its output sits mid-swing, integrates the output
+noise from 10 Hz to 10 GHz and refers it to the input by the gain at
+1 kHz. It adds the reset's kT/C on the node's capacitance
+C = Q / (VC - VTRIP) and divides the sum by the node's slope at 1 nA. The
+estimates are given in the following table, beside the shot noise of the
+photocurrent's own charge over one period, sqrt(q / Q).
+
+====================================  ======  ======  ======  ======  ======
+Estimate                              typ     slow    fast    sf      fs
+====================================  ======  ======  ======  ======  ======
+Comparator input noise, uV rms        115.9   83.3    152.8   95.0    141.7
+Reset kT/C on the node, uV rms        381.1   350.3   410.3   354.1   388.1
+Period noise at 1 nA, ns rms          10.6    10.1    10.1    10.1    10.6
+Period noise at 1 nA, % of period     0.132   0.119   0.145   0.121   0.137
+Shot noise of one period's charge, %  0.432   0.433   0.426   0.437   0.403
+====================================  ======  ======  ======  ======  ======
+
+The photocurrent's own shot noise is about three times the circuit's
+noise at every corner, so the pixel adds little to the sensor's noise
+floor at 1 nA.
+
+8 Stability and start-up
+========================
+
+No stability or start-up row applies. The comparator is the pixel's only
+amplifier and runs open loop, so no feedback amplifier needs a phase
+margin. No block of the pixel biases itself, because the tail bias comes
+from the array's line, and the latches and the mutex are set by hold from
+the mode inputs. The one loop, the self-reset through the reset chain,
+ends every spike without bias through the quench, which the power-down
+during a spike rows (pd_race) show.
+
+9 Layout
+========
+
+The RCM is drawn by one Magic script (layout/rcm.tcl) from the kit's device
+generators, with eight slices at one pitch in one orientation and the
+driver at one end. It measures 148.8 by 27.5 um (4,091 um2), passes the
+kit's DRC and LVS in the sign-off run, and carries 542 fF of extracted
+wiring capacitance. The comparator, the mode decoder and the reset chain
+are not drawn, and are simulated from their schematics with estimated wire
+loads. The drawn RCM is shown below.
+
+.. image:: rcm_layout.png
+
+The pixel counting through the 0x7F carry at slow with the RCM extracted
+is shown below (`make carry-plot`, the carry_7f bench at slow with its
+waves written out). The count briefly shows other values while a spike
+writes B, which is the ripple of the incrementer.
+
+.. image:: carry_7f_slow.png
+
+The comparator's schematic is shown below.
+
+.. image:: comparator_schematic.png
+
+The sequencer through the kit's stock OpenROAD flow occupies a die of 131.5
+by 131.5 um with a core of 9,072 um2, 217 standard cells (37 flip-flops)
+and 3,573 um2 of cell area.

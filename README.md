@@ -57,6 +57,14 @@ runs at (typ, slow, fast, sf and fs unless a corner is named).
 | Count after wake-up | 0 counts | 0 | slow | extracted RCM |
 | Reset switch off current (stretch) | at most 10 pA | 1.56 pA | fast | reset chain alone |
 | RCM alone, 0x7C and 0xFC counted through both carries | 0 counts | 0 | every corner | extracted RCM |
+| Linearity, 300 pA to 5 nA | at most 3% | 2.08% | slow | model |
+| Model against transistors, period at 1 nA | at most 3% | 0.137% | fs | model against extracted RCM |
+| Sequencer testbench around the model, failed checks | 0 checks | 0 | once | RTL and model |
+| Sequencer outputs unknown after reset | 0 outputs | 0 | once | RTL |
+| Sequencer flow, routing and DRC markers | 0 markers | 0 | once | routed layout |
+| Sequencer flow, derate early and late | at least 5% | 5% | once | flow's SDC |
+| Sequencer flow, setup and hold slack at slow | at least 0 ns | 14.32 and 0.302 ns | slow Liberty | routed layout |
+| Sequencer flow, setup and hold slack at fast | at least 0 ns | 15.18 and 0.105 ns | fast Liberty | routed layout |
 
 The project's own rows are given in the following table.
 
@@ -85,14 +93,20 @@ The node's net leakage (reset switch, comparator gate and junctions, less
 the photodiode's own) is +0.72 pA at fast, charging the node. The drawn RCM
 measures 148.8 by 27.5 um (4,091 um2), passes DRC and LVS, and carries
 542 fF of wiring. The crossings of the ranges are recorded in the corner
-crossing record. The linearity and agreement rows (model) and the sequencer
-and flow rows are not built yet and stand open.
+crossing record. The datasheet (doc/datasheet.rst) gives the ports, modes,
+timing and every figure with its netlist, the model record
+(doc/model.rst) the model's parameters at each corner and the transistor
+pixel's rates beside the model's, and the pending list holds only the
+crossing of the stretch row and one limit of the sign-off command, so no
+release run was made.
 
 ## 2 Getting started
 
-The project needs ngspice, xschem, Magic, Netgen, KLayout, GNU make,
+The project needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog,
+Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make,
 Python 3, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`, the sign-off
-command of this machine. Only a
+command of this machine. The plot targets install Debian's
+python3-matplotlib and xvfb. Only a
 run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending.
 
@@ -116,11 +130,14 @@ The following table lists where each part lives.
 | xschem/ | leaf cells: comparator, reset_chain, mode_decode, rcm_driver, rcm_slice |
 | spice/ | hand-written levels above them: rcm, toktally_pixel |
 | layout/ | the Magic script that draws the RCM, and its picture script |
-| benches/ | one ngspice deck per row, the shared fixture and measurement scripts |
+| model/ | the real-number SystemVerilog model of the pixel and its rate testbench |
+| rtl/ | the frame sequencer |
+| flow/ | the sequencer's script through the stock OpenROAD flow, its SDC and settings |
+| benches/ | one ngspice deck per row, the model bench and its block decks (model/), the sequencer's testbenches, the shared fixture and measurement scripts |
 | signoff/ | the locked limits, the two configurations and the pending list |
 | sweeps/ | the corners at the crossings of the ranges, outside CI |
-| tests/ | measurement tests (cases/) and planted faults (faults/) |
-| doc/ | design review, failures, CI time, mode race and corner crossing records, RCM layout picture |
+| tests/ | measurement and model tests (cases/) and planted faults (faults/) |
+| doc/ | datasheet, model record, design review, failures, CI time, mode race and corner crossing records, pictures and their plot scripts (plots/) |
 
 The longer runs are make targets outside CI, and their results, misses
 included, are recorded in doc/. They are given in the following table.
@@ -132,3 +149,9 @@ included, are recorded in doc/. They are given in the following table.
 | `make -j4 mode-race` | gr and power_down edges bisected to the mutex's decision point | mode race record, section 2 |
 | `make pd-race-long` | power-down during a spike, read out after 100 us | mode race record, section 3 |
 | `make crossings` | each block's shortest bench at the crossings of the ranges | corner crossing record |
+| `make pixel-linearity` | the transistor pixel at the 13 linearity currents at typ beside the model | model record, section 4 |
+| `make logic` | the sequencer's testbench and reset test in Icarus (CI runs them too) | |
+| `make flow` | the sequencer through the stock OpenROAD flow (CI runs it too) | |
+| `make comparator-picture` | doc/comparator_schematic.png | |
+| `make carry-plot` | doc/carry_7f_slow.png, the pixel counting through 0x7F at slow | |
+| `make rate-plot` | doc/rate_vs_current.png, from the model bench of a whole run | model record, section 2 |

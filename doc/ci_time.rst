@@ -5,102 +5,124 @@ ci_time.rst : CPU time of the CI run
 1 Measurement
 =============
 
-The figures come from the CI run of commit 773ced3 on 2026-12-23, a clean
+The figures come from the CI run of commit bd36ffe on 2026-12-23, a clean
 clone with an empty HOME running `bash .ci/run` on 8 cores with one ngspice
 thread per run. The time of each run is the wall time from its command file
 to the end of its log, which equals its CPU time because no core ran two
-simulations. The whole run took 34.7 minutes of wall time and 246 CPU-minutes
-(user time of the process tree), against 21.8 minutes and 144 CPU-minutes
-for commit 7876dcd. The earlier column of the table below is that run's.
+simulations. The flow's own runs use up to two threads, so its figure is
+its wall time. The whole run took 46.6 minutes of wall time, against 34.7
+minutes for commit 773ced3, whose column of the table below is that run's
+(there taken as user time of the process tree).
 
 2 Per bench
 ===========
 
-The following table gives each bench's runs and CPU time.
+The following table gives each bench's runs and time.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Commit d0dfe75, CPU-min
      - Commit 773ced3, CPU-min
+     - Commit bd36ffe, CPU-min
      - Longest run, s
    * - function
      - 5
-     - 12.8
      - 18.7
-     - 234
+     - 22.2
+     - 282
    * - memory
      - 5
-     - 3.9
      - 5.3
-     - 65
+     - 7.0
+     - 91
    * - carry_7f and carry_ff
      - 10
-     - 18.3
      - 27.3
-     - 177
+     - 35.0
+     - 235
    * - mismatch
      - 60
-     - 71.5
      - 114.7
-     - 143
+     - 119.5
+     - 148
    * - offset
      - 300
-     - 3.0
      - 3.6
+     - 3.4
      - 2
    * - power
      - 1
-     - 1.1
      - 1.5
-     - 88
+     - 1.5
+     - 92
    * - powerdown
      - 1
-     - 0.5
      - 0.6
-     - 36
+     - 0.5
+     - 31
    * - wake and leakage
      - 2
-     - 1.0
      - 1.2
-     - 48
-   * - deadtime (new)
+     - 1.1
+     - 42
+   * - deadtime
      - 5
-     - 
      - 6.4
-     - 80
-   * - mode_race (one more edge)
+     - 6.6
+     - 88
+   * - mode_race
      - 17
-     - 16.8
      - 28.8
-     - 127
-   * - pd_race (new)
+     - 26.0
+     - 105
+   * - pd_race
      - 4
-     - 
      - 13.7
-     - 208
-   * - rcm, extracted, with DRC, LVS and extraction (new)
+     - 12.1
+     - 191
+   * - model (new)
      - 5
-     - 
+     -
+     - 18.8
+     - 247
+   * - sequencer and reset test (new)
+     - 2
+     -
+     - 0.0
+     - 1
+   * - flow (new)
+     - 1
+     -
+     - 1.3
+     - 77
+   * - rcm, extracted, with DRC, LVS and extraction
+     - 5
      - 6.0
-     - 91
-   * - planted faults (quench_half on pd_race_wide, slow_chain on dead_time_5na, write_gate_phase on LVS)
-     - 9
-     - about 10
+     - 6.7
+     - 93
+   * - planted faults (quench_half, slow_chain, slow_chain_model, round_down, write_gate_phase)
+     - 32
      - about 19
-     - 200
+     - 39.5
+     - 248
    * - total
-     - 424
-     - 144
+     -
      - about 247
-     - 
+     - about 301
+     -
 
-Every whole-pixel run got slower for three reasons. The counter memory is
-now its extracted layout, the charge tolerance of 1e-16 C that keeps the
-runs from stopping makes the solver take more steps, and the spikes come
-about 20% faster at the same photocurrent because the dead time is shorter.
-The reltol of 1e-4 in place of 1e-5 pays back part of it. The run is 4.7
-minutes over the 30-minute aim, within the 120-minute limit. Mismatch is the
-largest lever: its 60 samples take 46% of the CPU time.
+3 Against the aim
+=================
+
+The run is 16.6 minutes over the 30-minute aim, within the 120-minute
+limit. The model bench and its planted fault (slow_chain_model, which runs
+the model bench again at all five corners) add 38 CPU-minutes, and the
+sign-off command's fault check ran the faults after the rows, not beside
+them, which took 11.4 minutes of the wall time with few cores busy. Mismatch
+still takes 40% of the CPU time. A 10 ns maximum step on four mismatch
+samples saved no time (model record, section 3), because the column write,
+the spikes and the readout set its step, so the next lever is fewer
+simulated microseconds per sample (a shorter preload and readout), which
+was not tried.

@@ -216,7 +216,9 @@ current from a transient with power_down high. The wake-up time is that of
 the wake bench. The leakage includes the bench photodiode's own junction,
 so the rate has an offset at zero light. The parameters at each corner and
 the transistor pixel's rates at the 13 linearity currents beside the
-model's are given in the model record, sections 2 and 4.
+model's are given in the model record, sections 2 and 4. The figure below
+shows the model's rates at every corner with their fitted lines (`make
+rate-plot`, from the model bench run of the model record, section 2).
 
 .. image:: rate_vs_current.png
 
@@ -231,7 +233,10 @@ schematics with estimated wire loads and the RCM from its extracted layout
 (capacitance only). The corners are typ (tt, 1.20 V, 27 C), slow (ss,
 1.08 V, -20 C, worst-case passives), fast (ff, 1.32 V, 85 C, best-case
 passives), sf (1.08 V, -20 C) and fs (1.08 V, 85 C), with VC = 0.95 V and
-VREF = 0.65 V at each. RUN_SENTENCE
+VREF = 0.65 V at each. Every figure of this section and of section 7 was
+made by the CI run of commit bd36ffe on 2026-12-23 (`bash .ci/run` on a
+clean clone with an empty HOME, 46.6 minutes of wall time), which ended in
+SIGNOFF PASS for both configurations.
 
 The counting and memory rows are given in the following table.
 
@@ -379,4 +384,6 @@ The comparator's schematic is shown below.
 
 The sequencer through the kit's stock OpenROAD flow occupies a die of 131.5
 by 131.5 um with a core of 9,072 um2, 217 standard cells (37 flip-flops)
-and 3,573 um2 of cell area.
+and 3,573 um2 of cell area, from the flow's final report in the release run
+of commit bd36ffe (`signoff run signoff/toktally.toml --release` on the CI
+clone).

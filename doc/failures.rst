@@ -307,7 +307,7 @@ rerun since.
        held starts its ramp at VC. The unit test keeps the case.
    * - The dead time at 300 pA read 85 to 105 ns from the VREF crossing
        (deadtime bench), and would have put a 1/Iph term into td
-     - The comparator trips 0.4 to 1.3 mV below VREF, and the node takes
+     - The comparator trips 0.35 to 1.26 mV below VREF, and the node takes
        50 ns or more at 300 pA to cover that.
      - The model bench times the dead time from the comparator's DC trip
        level and counts the ramp to it as charge, which gives 40 to 55 ns

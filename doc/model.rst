@@ -60,7 +60,12 @@ gr low time under light.
 2 Parameters and figures
 ========================
 
-RUN_MODEL The parameters at each corner are given in the following table.
+The figures below come from `signoff sim signoff/toktally.toml model
+--corner typ,slow,fast,sf,fs -j 3 --out build/work/me/model3` on
+2026-12-23, on the working tree that became commit bd36ffe (its noise
+deck changed afterwards, which moves no figure of this record). The CI run of commit bd36ffe (a clean clone, 2026-12-23) gave the
+same parameters and figures to the digits printed here. The parameters at
+each corner are given in the following table.
 
 ==========================================  =======  =======  =======  =======  =======
 Parameter                                   typ      slow     fast     sf       fs

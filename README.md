@@ -28,11 +28,12 @@ is drawn in Magic, and every pixel bench simulates its extracted layout.
 The comparator, mode_decode and reset_chain are simulated from their
 schematics with estimated wire loads, and the RCM from its extracted layout
 (capacitance only) in every pixel bench. Every figure below was made by the
-CI run of commit 773ced3 on 2026-12-23 (`bash .ci/run` on a clean clone with
-an empty HOME, 34.7 minutes of wall time), whose reports are
-build/signoff/toktally and build/signoff/rcm. The CI run of commit aa5113a
-on the same day (34.6 minutes, 248 CPU-minutes) gave the same table. Rows
-that stand open are listed in signoff/pending with their reasons.
+CI run of commit bd36ffe on 2026-12-23 (`bash .ci/run` on a clean clone with
+an empty HOME, 46.6 minutes of wall time, about 300 CPU-minutes of
+simulation), whose reports are build/signoff/toktally and
+build/signoff/rcm. Its last lines were SIGNOFF PASS rcm and SIGNOFF PASS
+toktally. The open items of the project stand in signoff/pending with their
+reasons.
 
 The following table gives the worst value of each row over the corners it
 runs at (typ, slow, fast, sf and fs unless a corner is named).
@@ -96,9 +97,12 @@ measures 148.8 by 27.5 um (4,091 um2), passes DRC and LVS, and carries
 crossing record. The datasheet (doc/datasheet.rst) gives the ports, modes,
 timing and every figure with its netlist, the model record
 (doc/model.rst) the model's parameters at each corner and the transistor
-pixel's rates beside the model's, and the pending list holds only the
-crossing of the stretch row and one limit of the sign-off command, so no
-release run was made.
+pixel's rates beside the model's. The pending list holds no row of the
+specification, only the crossing of the stretch row and one limit of the
+sign-off command, which are the project's own items. `signoff run
+signoff/rcm.toml --release` and `signoff run signoff/toktally.toml
+--release` on the same clone ended in SIGNOFF PASS rcm and SIGNOFF PASS
+toktally (45 of 45 rows and 4 of 4 planted faults).
 
 ## 2 Getting started
 

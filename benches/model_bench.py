@@ -124,7 +124,9 @@ def main():
     vc = float(environment_value("SIGNOFF_VC"))
 
     # blocks
-    trip = simulate(folder, "trip", BLOCKS / "trip.sp", {}, ["trip_v"])["trip_v"]
+    # The offset bench's sweep, with no mismatch, gives the trip level.
+    vref = float(environment_value("SIGNOFF_VREF"))
+    trip = vref + simulate(folder, "trip", ROOT / "benches/offset.sp", {}, ["offset_mv"])["offset_mv"] / 1e3
     dead = simulate(folder, "dead", BLOCKS / "dead.sp", {"vtrip": trip},
                     ["dead_300pa_ns", "dead_1na_ns", "dead_5na_ns", "reset_ns", "ramp_5na_ns"])
     leak = simulate(folder, "leak", BLOCKS / "leak.sp", {"vtrip": trip}, ["leak_pa", "run_na"])

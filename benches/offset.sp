@@ -4,19 +4,9 @@
 * sense input sweeps through vref, and the trip point is where fire_raw
 * crosses half of vdd.
 
-.include bias.spice
+.include comparator_alone.spice
 
-vdd    vdd   0  {vdd}
-vvref  vref  0  {vref}
 vsense sense 0  {vref}
-vrun   run   0  {vdd}
-vrunb  run_b 0  0
-vquench quench 0  0
-vpd    pd    0  0
-vdd_bench vdd_bench 0 {vdd}
-
-xcmp  vdd 0 sense vref vbn run run_b quench fire_raw  comparator
-cload fire_raw 0 2f
 
 .csparam vref_mid  = {vref}
 .csparam vref_low  = {vref - 0.05}

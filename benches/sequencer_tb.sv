@@ -279,7 +279,7 @@ module sequencer_tb;
     run_frame(5e-9,     30,   80, 1'b0);
     run_frame(15e-9,   130,  200, 1'b1);
     run_frame(40e-9,   257,  511, 1'b0);
-    run_frame(0.0,       0,    3, 1'b0);
+    run_frame(0.0,       0,    0, 1'b0);
     run_frame(500e-9, 1000, 4000, 1'b0);
 
     $display("failures = %0d", failures);

@@ -14,8 +14,8 @@ MOS, and the pixel runs from a supply anywhere between 1.08 and 1.32 V with
 fixed reset and threshold levels.
 
 Photocurrent discharges the sense node from VC (0.95 V). When the node
-falls to the comparator's trip level, which lies within 1.3 mV of VREF
-(0.65 V), the comparator fires, the reset chain latches the decision and
+falls to the comparator's trip level, which lay within 1.3 mV of VREF
+(0.65 V) at every corner (section 6), the comparator fires, the reset chain latches the decision and
 turns the reset PMOS on at once, and the same pulse (the spike) makes the
 RCM write A + 1 into B. Two starved stages time the spike, and the spike
 quenches the comparator to its not-firing state without bias, so a spike
@@ -363,9 +363,11 @@ during a spike rows (pd_race) show.
 
 The RCM is drawn by one Magic script (layout/rcm.tcl) from the kit's device
 generators, with eight slices at one pitch in one orientation and the
-driver at one end. It measures 148.8 by 27.5 um (4,091 um2), passes the
-kit's DRC and LVS in the sign-off run, and carries 542 fF of extracted
-wiring capacitance. The comparator, the mode decoder and the reset chain
+driver at one end. It measures 148.8 by 27.5 um (4,091 um2, the
+rcm.area_um2 figure of the CI run of commit bd36ffe), passes the kit's DRC
+and LVS in that run, and carries 542 fF of extracted wiring capacitance
+(the sum of the 2,029 capacitors of its extracted netlist in the release
+run of the same commit). The comparator, the mode decoder and the reset chain
 are not drawn, and are simulated from their schematics with estimated wire
 loads. The drawn RCM is shown below.
 

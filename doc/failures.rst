@@ -312,7 +312,22 @@ rerun since.
      - The model bench times the dead time from the comparator's DC trip
        level and counts the ramp to it as charge, which gives 40 to 55 ns
        at 300 pA.
-   * - A KLayout DRC of the sequencer's block gave 15 markers
-     - The kit's density rules, written for a filled chip.
+   * - A KLayout DRC of the sequencer's block gave 15 markers (trial runs
+       of flow/run_flow.sh with the density rules on, not kept)
+     - The kit's density rules (Activ, GatPoly, Metal1 to Metal5 and
+       TopMetal density), written for a filled chip.
      - The flow script runs the kit's deck with its density rules off and
        counts every other marker.
+   * - The comparator's input noise read 62,350 uV at sf against 91 to
+       152 uV at the other corners (model bench, build/work/me/model3)
+     - The noise deck set sense at the DC trip level from the 0.1 mV sweep,
+       but the transition is a few microvolts wide there, so the operating
+       point sat near a rail with a gain of 0.011 in place of about 5e5.
+     - A bench loop through 1 GOhm and 1 F holds the output mid-swing for
+       the operating point and opens above a few nHz. 83 to 153 uV at
+       every corner.
+   * - The sequencer's testbench had to let 0 to 3 spikes through in a dark
+       frame and to switch the light off while gr was low
+     - The model's held-node bug above.
+     - Both removed once the model was fixed. The dark frame must now give
+       exactly 0 spikes.

@@ -22,12 +22,14 @@ cells are static, so the count is kept through power-down.
 The model bench (benches/model_bench.py, bench model of the sign-off
 configuration) runs once at each corner and simulates the blocks through
 the sign-off command's header and netlist, with the RCM extracted. Its
-block runs are given in the following table.
+block runs are given in the following table. The decks are in
+benches/model/, except the offset and wake benches, which it runs as they
+are.
 
 =============  ====================================================  ==================================
 Deck           Circuit and stimulus                                  Parameters
 =============  ====================================================  ==================================
-trip.sp        comparator alone, DC sweep of sense through vref      trip_v
+offset.sp      the offset bench, comparator alone, no mismatch       trip_v, from offset_mv
 dead.sp        whole pixel from just above trip_v, three slopes      dead times, reset_ns, charge_fc
 leak.sp        whole pixel in the dark, node forced mid-swing        leak_pa, run_na
 powerdown.sp   whole pixel in power-down, 2 us transient             powerdown_na

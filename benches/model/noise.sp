@@ -1,6 +1,6 @@
 * noise.sp : comparator's input noise at its trip level
 * -----------------------------------------------------------------------------
-* The comparator alone, as in trip.sp, with its sense input held where the
+* The comparator alone, as in the offset bench, with its sense input held where the
 * output sits in the middle of its swing. The output noise, integrated from
 * 10 Hz to 10 GHz, is referred to the input by the small signal gain at
 * 1 kHz. ngspice has no periodic noise analysis, so this is an estimate of
@@ -11,22 +11,12 @@
 * drives sense from the output's distance to half of vdd through 1 GOhm,
 * and 1 F from sense to the AC source cuts the loop above a few nHz.
 
-.include ../bias.spice
+.include ../comparator_alone.spice
 
-vdd       vdd       0  {vdd}
-vdd_bench vdd_bench 0  {vdd}
-vvref     vref      0  {vref}
 bloop     loop      0  v = {vtrip} + v(fire_raw) - {vdd / 2}
 rloop     loop      sense  1g
 cloop     sense     ac_in  1
 vac       ac_in     0  dc 0 ac 1
-vrun      run       0  {vdd}
-vrunb     run_b     0  0
-vquench   quench    0  0
-vpd       pd        0  0
-
-xcmp  vdd 0 sense vref vbn run run_b quench fire_raw  comparator
-cload fire_raw 0 2f
 
 .control
 op

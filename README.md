@@ -93,7 +93,8 @@ The figures without a row are given in the following table, per corner.
 The node's net leakage (reset switch, comparator gate and junctions, less
 the photodiode's own) is +0.72 pA at fast, charging the node. The drawn RCM
 measures 148.8 by 27.5 um (4,091 um2), passes DRC and LVS, and carries
-542 fF of wiring. The crossings of the ranges are recorded in the corner
+542 fF of wiring (the sum of the capacitors of its extracted netlist in the
+release run of bd36ffe). The crossings of the ranges are recorded in the corner
 crossing record. The datasheet (doc/datasheet.rst) gives the ports, modes,
 timing and every figure with its netlist, the model record
 (doc/model.rst) the model's parameters at each corner and the transistor

@@ -234,8 +234,8 @@ schematics with estimated wire loads and the RCM from its extracted layout
 1.08 V, -20 C, worst-case passives), fast (ff, 1.32 V, 85 C, best-case
 passives), sf (1.08 V, -20 C) and fs (1.08 V, 85 C), with VC = 0.95 V and
 VREF = 0.65 V at each. Every figure of this section and of section 7 was
-made by the CI run of commit bd36ffe on 2026-12-23 (`bash .ci/run` on a
-clean clone with an empty HOME, 46.6 minutes of wall time), which ended in
+made by the CI run of commit f3c0ba3 on 2026-12-23 (`bash .ci/run` on a
+clean clone with an empty HOME, 45.8 minutes of wall time), which ended in
 SIGNOFF PASS for both configurations.
 
 The counting and memory rows are given in the following table.
@@ -364,10 +364,10 @@ during a spike rows (pd_race) show.
 The RCM is drawn by one Magic script (layout/rcm.tcl) from the kit's device
 generators, with eight slices at one pitch in one orientation and the
 driver at one end. It measures 148.8 by 27.5 um (4,091 um2, the
-rcm.area_um2 figure of the CI run of commit bd36ffe), passes the kit's DRC
+rcm.area_um2 figure of the CI run of commit f3c0ba3), passes the kit's DRC
 and LVS in that run, and carries 542 fF of extracted wiring capacitance
 (the sum of the 2,029 capacitors of its extracted netlist in the release
-run of the same commit). The comparator, the mode decoder and the reset chain
+run of commit bd36ffe, whose layout script f3c0ba3 leaves unchanged). The comparator, the mode decoder and the reset chain
 are not drawn, and are simulated from their schematics with estimated wire
 loads. The drawn RCM is shown below.
 

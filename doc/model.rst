@@ -65,9 +65,12 @@ gr low time under light.
 The figures below come from `signoff sim signoff/toktally.toml model
 --corner typ,slow,fast,sf,fs -j 3 --out build/work/me/model3` on
 2026-12-23, on the working tree that became commit bd36ffe (its noise
-deck changed afterwards, which moves no figure of this record). The CI run of commit bd36ffe (a clean clone, 2026-12-23) gave the
-same parameters and figures to the digits printed here. The parameters at
-each corner are given in the following table.
+deck changed afterwards, which moves no figure of this record). The CI
+runs of commits bd36ffe and f3c0ba3 (clean clones, 2026-12-23) gave the
+same parameters and figures to the digits printed here, except the
+agreement at slow, 0.021% in both but 0.0212% against 0.0208% in the run of
+f3c0ba3, which takes the trip level from the offset bench's printed offset.
+The parameters at each corner are given in the following table.
 
 ==========================================  =======  =======  =======  =======  =======
 Parameter                                   typ      slow     fast     sf       fs

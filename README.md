@@ -28,11 +28,11 @@ is drawn in Magic, and every pixel bench simulates its extracted layout.
 The comparator, mode_decode and reset_chain are simulated from their
 schematics with estimated wire loads, and the RCM from its extracted layout
 (capacitance only) in every pixel bench. Every figure below was made by the
-CI run of commit bd36ffe on 2026-12-23 (`bash .ci/run` on a clean clone with
-an empty HOME, 46.6 minutes of wall time, about 300 CPU-minutes of
+CI run of commit f3c0ba3 on 2026-12-23 (`bash .ci/run` on a clean clone with
+an empty HOME, 45.8 minutes of wall time, about 292 CPU-minutes of
 simulation), whose reports are build/signoff/toktally and
 build/signoff/rcm. Its last lines were SIGNOFF PASS rcm and SIGNOFF PASS
-toktally. The open items of the project stand in signoff/pending with their
+toktally. The CI run of commit bd36ffe before it gave the same table. The open items of the project stand in signoff/pending with their
 reasons.
 
 The following table gives the worst value of each row over the corners it
@@ -102,8 +102,10 @@ pixel's rates beside the model's. The pending list holds no row of the
 specification, only the crossing of the stretch row and one limit of the
 sign-off command, which are the project's own items. `signoff run
 signoff/rcm.toml --release` and `signoff run signoff/toktally.toml
---release` on the same clone ended in SIGNOFF PASS rcm and SIGNOFF PASS
-toktally (45 of 45 rows and 4 of 4 planted faults).
+--release` on a clean clone of bd36ffe ended in SIGNOFF PASS rcm and SIGNOFF
+PASS toktally (45 of 45 rows and 4 of 4 planted faults). They were not run
+again on f3c0ba3, which changes the model bench's trip-level deck, the
+offset bench's fixture and the sequencer testbench's dark frame.
 
 ## 2 Getting started
 

@@ -58,7 +58,7 @@ flow:
 # measurement code against known answers
 unit:
 	python3 -m unittest -v tests.test_measure tests.test_widest tests.test_race_bisect \
-	    tests.test_excursion_edges tests.test_model
+	    tests.test_excursion_edges tests.test_drift_edges tests.test_model
 
 # every configuration, whole; only SIGNOFF PASS is signed off
 signoff: netlists layout

@@ -30,6 +30,22 @@ xbgr  gr    gr_in    vdd_bench 0  sg13g2_buf_1
 xbpd  pd    pd_in    vdd_bench 0  sg13g2_buf_1
 xbrd  read  read_in  vdd_bench 0  sg13g2_buf_1
 xbwr  write write_in vdd_bench 0  sg13g2_buf_1
+xbsat sat   sat_in   vdd_bench 0  sg13g2_buf_1
+
+* saturate
+* Low unless the deck sets these after including this file: a step from
+* saturate_from to saturate_to at t_saturate, and a train of toggles of
+* saturate_toggle volts, 4 ns wide every 8 ns, from t_toggle. saturating
+* tells count.ctl the level latched at the window's start.
+.param saturate_from   = 0
+.param saturate_to     = 0
+.param t_saturate      = 1
+.param saturate_toggle = 0
+.param t_toggle        = 1
+.param toggles         = 1
+vsat    sat_in     sat_toggle  pwl(0 {saturate_from}  {t_saturate} {saturate_from}  {t_saturate + 0.1n} {saturate_to})
+vsattog sat_toggle 0           pulse(0 {saturate_toggle} {t_toggle} 0.5n 0.5n 3.5n 8n {toggles})
+.csparam saturating = {saturate_from > 0.5}
 
 .include columns.spice
 
@@ -61,5 +77,5 @@ xbwr  write write_in vdd_bench 0  sg13g2_buf_1
 .csparam start_from_op = {vdd > 1.25}
 
 * pixel
-xdut  vdd 0 vc vref vbn sense gr pd read write
+xdut  vdd 0 vc vref vbn sense gr pd read write sat
 +     bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7  toktally_pixel

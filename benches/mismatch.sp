@@ -1,18 +1,20 @@
 * mismatch.sp : one mismatch sample counting across the 0x7F carry
 * -----------------------------------------------------------------------------
-* 0x7D is written through the columns, the pixel fires at about 1.1 MHz at
-* the slow corner for four spikes, and the count is read through the columns.
+* 0x7E is written through the columns, the pixel fires at about 1.1 MHz at
+* the slow corner for two spikes, across the 0x7F carry, and the count is
+* read through the columns. Two spikes give the carry and one period, which
+* is all the rows need, in about half the time of four.
 
 .include ../spice/toktally_pixel.spice
 .include fixture.spice
 .include photocurrent.spice
 .include count.spice
 
-.param preload = 125
+.param preload = 126
 .param iph     = {iph_1mhz}
 .param t_gr    = 200n
-.param t_stop  = 4.2u
-.param t_read  = 4.35u
+.param t_stop  = 2.45u
+.param t_read  = 2.55u
 .param pd_on   = 0
 .param t_pd    = 1
 .csparam preload = {preload}
@@ -22,13 +24,13 @@ iph   sense 0  pwl(0 0  {t_gr} 0  {t_gr + 1n} {iph}  {t_stop} {iph}  {t_stop + 1
 .control
 save v(sense) v(vref) v(vdd) v(vdd_bench) v(xdut.spike)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-let t_end = 4.6u
+let t_end = 2.8u
 let t_max = 2n
 .include run.ctl
 
 let t_from = 200n
-let t_to   = 4.35u
-let tread  = 4.58u
+let t_to   = 2.55u
+let tread  = 2.78u
 .include count.ctl
 
 let period_ns = 1e3 / rate_mhz

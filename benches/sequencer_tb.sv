@@ -21,6 +21,7 @@ module sequencer_tb;
   localparam int  COLUMN_SETTLE_NS = 50;
 
   localparam real FRAME_LIMIT_NS   = 2.0 * WINDOW_NS + 10_000.0;
+  localparam real BENCH_LIMIT_NS   = 10.0 * FRAME_LIMIT_NS;
 
   // ---------------------------------------------------------------------------
   // Sequencer, pixel and column
@@ -28,7 +29,8 @@ module sequencer_tb;
   logic       clk = 1'b0;
   logic       rst_n;
   logic       frame_request = 1'b0;
-  wire        power_down, gr, read, write, column_drive, count_valid, busy;
+  logic       saturate_request = 1'b0;
+  wire        power_down, gr, read, write, saturate, column_drive, count_valid, busy;
   wire  [7:0] column_word, count;
   wire  [7:0] column;
   wire  [7:0] column_late;
@@ -45,14 +47,15 @@ module sequencer_tb;
     .WINDOW_NS(WINDOW_NS)
   ) sequencer (
     .clk(clk), .rst_n(rst_n), .frame_request(frame_request),
-    .power_down(power_down), .gr(gr), .read(read), .write(write),
+    .saturate_request(saturate_request),
+    .power_down(power_down), .gr(gr), .read(read), .write(write), .saturate(saturate),
     .column_drive(column_drive), .column_word(column_word), .column_in(column_in),
     .count(count), .count_valid(count_valid), .busy(busy)
   );
 
   toktally_model pixel (
     .iph(iph), .gr(gr), .power_down(power_down), .read(read), .write(write),
-    .column(column), .spike(spike), .supply_current(supply_current)
+    .saturate(saturate), .column(column), .spike(spike), .supply_current(supply_current)
   );
 
   assign column = column_drive ? column_word : 8'bz;
@@ -79,10 +82,14 @@ module sequencer_tb;
   // ---------------------------------------------------------------------------
   // Frame record
   // ---------------------------------------------------------------------------
-  realtime power_down_fell_at, gr_rose_at, gr_fell_at;
+  realtime power_down_fell_at, gr_rose_at;
+  realtime gr_fell_at = -1.0e9;
+  realtime read_fell_at = -1.0e9;
+  realtime drive_fell_at = -1.0e9;
+  realtime drive_rose_at = -1.0e9;
   realtime write_rose_at, write_fell_at, column_changed_at;
   int      writes, windows, reads, spikes, spikes_after_gr;
-  bit      reading;
+  bit      reading, frame_saturate;
 
   task automatic start_frame;
     writes          = 0;
@@ -136,9 +143,25 @@ module sequencer_tb;
   endtask
 
   task automatic check_drive_fall;
+    drive_fell_at = $realtime;
     if ($realtime - write_fell_at < HOLD_MIN_NS)
       fail($sformatf("column held %0.1f ns after write, under %0.1f ns",
                      $realtime - write_fell_at, HOLD_MIN_NS));
+  endtask
+
+  // Edges on the same time step pass check_overlaps, so the drivers are also
+  // checked for a separate edge from read and power_down.
+  task automatic check_drive_rise;
+    drive_rose_at = $realtime;
+    #0;
+    if (read_fell_at >= $realtime)
+      fail("column drivers on as read fell");
+  endtask
+
+  task automatic check_power_down_rise;
+    #0;
+    if (drive_rose_at >= $realtime)
+      fail("power_down rose as the column drivers came on");
   endtask
 
   task automatic check_gr_rise;
@@ -149,6 +172,8 @@ module sequencer_tb;
     if ($realtime - power_down_fell_at < WAKE_MIN_NS)
       fail($sformatf("wake %0.1f ns, under %0.1f ns",
                      $realtime - power_down_fell_at, WAKE_MIN_NS));
+    if (saturate !== frame_saturate)
+      fail($sformatf("window opened with saturate %b, requested %b", saturate, frame_saturate));
   endtask
 
   task automatic check_gr_fall;
@@ -165,6 +190,27 @@ module sequencer_tb;
     if ($realtime - gr_fell_at < GUARD_MIN_NS)
       fail($sformatf("guard %0.1f ns, under %0.1f ns",
                      $realtime - gr_fell_at, GUARD_MIN_NS));
+    #0;
+    if (drive_fell_at >= $realtime)
+      fail("column drivers released as read rose");
+  endtask
+
+  task automatic check_saturate_change;
+    #0;
+    if (gr)
+      fail($sformatf("saturate changed to %b with gr high", saturate));
+    else if ($realtime - gr_fell_at < GUARD_MIN_NS)
+      fail($sformatf("saturate changed %0.1f ns after gr fell, under %0.1f ns",
+                     $realtime - gr_fell_at, GUARD_MIN_NS));
+  endtask
+
+  // In power-down the columns must carry word 0, from reset on.
+  task automatic check_power_down_columns;
+    #0;
+    if (power_down !== 1'b0
+        && (column_drive !== 1'b1 || column_word !== 8'h00 || column !== 8'h00))
+      fail($sformatf("power_down %b with column_drive %b, column_word %h, column %h",
+                     power_down, column_drive, column_word, column));
   endtask
 
   task automatic check_spike;
@@ -187,9 +233,13 @@ module sequencer_tb;
     fork
       forever @(gr, read, write, column_drive, power_down) check_overlaps();
       forever @(negedge power_down)   power_down_fell_at = $realtime;
+      forever @(posedge power_down)   check_power_down_rise();
       forever @(posedge write)        check_write_rise();
       forever @(negedge write)        check_write_fall();
       forever @(negedge column_drive) check_drive_fall();
+      forever @(posedge column_drive) check_drive_rise();
+      forever @(negedge read)         read_fell_at = $realtime;
+      forever @(saturate)             check_saturate_change();
       forever @(posedge gr)           check_gr_rise();
       forever @(negedge gr)           check_gr_fall();
       forever @(posedge read)         check_read_rise();
@@ -197,26 +247,44 @@ module sequencer_tb;
     join
   end
 
+  initial begin
+    wait (rst_n === 1'b0);
+    #1;
+    forever begin
+      check_power_down_columns();
+      @(power_down, column_drive, column_word, column);
+    end
+  end
+
   // ---------------------------------------------------------------------------
   // Frames
   // ---------------------------------------------------------------------------
   function automatic bit powered_down;
     return power_down === 1'b1 && gr === 1'b0 && read === 1'b0 && write === 1'b0
-        && column_drive === 1'b0 && busy === 1'b0;
+        && column_drive === 1'b1 && column_word === 8'h00 && busy === 1'b0;
   endfunction
 
   // With request_again, a second request half way through the window must
-  // be ignored.
+  // be ignored. saturate_request is inverted outside the request cycle, so
+  // a level taken at any other time shows.
   task automatic run_frame(input real current, input int fewest, input int most,
-                           input bit request_again);
-    bit finished;
+                           input bit request_again, input bit saturating);
+    bit       finished;
+    bit [7:0] expected;
 
     frame++;
-    light = current;
+    light          = current;
+    frame_saturate = saturating;
     start_frame();
 
-    @(negedge clk) frame_request = 1'b1;
-    @(negedge clk) frame_request = 1'b0;
+    @(negedge clk) begin
+      frame_request    = 1'b1;
+      saturate_request = saturating;
+    end
+    @(negedge clk) begin
+      frame_request    = 1'b0;
+      saturate_request = !saturating;
+    end
     if (busy !== 1'b1)
       fail("busy not high after the frame request");
     if (count_valid !== 1'b0)
@@ -245,9 +313,10 @@ module sequencer_tb;
     end
 
     @(negedge clk);
-    if (count !== spikes[7:0])
-      fail($sformatf("count %0d, the pixel spiked %0d times since the clear (%0d mod 256)",
-                     count, spikes, spikes % 256));
+    expected = (saturating && spikes > 255) ? 8'hff : spikes[7:0];
+    if (count !== expected)
+      fail($sformatf("count %0d, expected %0d from %0d spikes since the clear, saturate %b",
+                     count, expected, spikes, saturating));
     if (spikes < fewest || spikes > most)
       fail($sformatf("%0d spikes, the frame is set for %0d to %0d", spikes, fewest, most));
 
@@ -258,13 +327,13 @@ module sequencer_tb;
     if (reads != 1)           fail($sformatf("%0d reads, not 1", reads));
     if (windows != 1)         fail($sformatf("%0d windows, not 1", windows));
 
-    $display("frame %0d: iph %0.1f nA, %0d spikes (%0d after gr fell), count %0d",
-             frame, current * 1e9, spikes, spikes_after_gr, count);
+    $display("frame %0d: iph %0.1f nA, saturate %b, %0d spikes (%0d after gr fell), count %0d",
+             frame, current * 1e9, saturating, spikes, spikes_after_gr, count);
   endtask
 
   initial begin
-    rst_n = 1'b0;
-    #(5 * CLOCK_NS + 3);
+    #1 rst_n = 1'b0;
+    #(5 * CLOCK_NS + 2);
     if (!powered_down() || count_valid !== 1'b0)
       fail("outputs not in power-down during reset");
     rst_n = 1'b1;
@@ -276,18 +345,25 @@ module sequencer_tb;
     // 0x7F and 0xFF crossings, a dark frame after the wrapped count, then
     // firing near the dead-time limit, so that a spike is often in flight as
     // gr falls
-    run_frame(5e-9,     30,   80, 1'b0);
-    run_frame(15e-9,   130,  200, 1'b1);
-    run_frame(40e-9,   257,  511, 1'b0);
-    run_frame(0.0,       0,    0, 1'b0);
-    run_frame(500e-9, 1000, 4000, 1'b0);
+    run_frame(5e-9,     30,   80, 1'b0, 1'b0);
+    run_frame(15e-9,   130,  200, 1'b1, 1'b0);
+    run_frame(40e-9,   257,  511, 1'b0, 1'b0);
+    run_frame(0.0,       0,    0, 1'b0, 1'b0);
+    run_frame(500e-9, 1000, 4000, 1'b0, 1'b0);
+
+    // saturating past 0xFF, below it, and with a spike in flight, then
+    // wrapping again
+    run_frame(40e-9,   257,  511, 1'b1, 1'b1);
+    run_frame(5e-9,     30,   80, 1'b0, 1'b1);
+    run_frame(500e-9, 1000, 4000, 1'b0, 1'b1);
+    run_frame(40e-9,   257,  511, 1'b0, 1'b0);
 
     $display("failures = %0d", failures);
     $finish;
   end
 
   initial begin
-    #(6.0 * FRAME_LIMIT_NS);
+    #(BENCH_LIMIT_NS);
     fail("bench still running");
     $display("failures = %0d", failures);
     $finish;

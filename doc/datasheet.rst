@@ -68,6 +68,7 @@ gr            digital in     integration window, low holds the node at VC
 power_down    digital in     turns the comparator off and keeps the count
 read          digital in     drives B0 to B7 onto the column lines
 write         digital in     writes the column lines into B and A
+saturate      digital in     high: a spike that finds 0xFF leaves it there
 bit0 to bit7  digital inout  column lines, shared by a column of pixels
 ============  =============  ==================================================
 
@@ -89,23 +90,42 @@ stage, and the mode inputs come through kit buffers.
 The modes are given in the following table. read and write are used only
 while gr is low, and never together.
 
-=============  ==========  ==  ====  =====  ============  ============  ====================
-Mode           power_down  gr  read  write  Comparator    Sense node    Count
-=============  ==========  ==  ====  =====  ============  ============  ====================
-Power-down     1           0   0     0      off, clamped  held at VC    kept
-Idle           0           0   0     0      off, clamped  held at VC    kept
-Integrate      0           1   0     0      on            free-running  one more per spike
-Read           0           0   1     0      off           held at VC    B drives the column
-Write (clear)  0           0   0     1      off           held at VC    B and A take the column
-=============  ==========  ==  ====  =====  ============  ============  ====================
+================  ==========  ==  ====  =====  ============  ============  =======================
+Mode              power_down  gr  read  write  Comparator    Sense node    Count
+================  ==========  ==  ====  =====  ============  ============  =======================
+Power-down        1           0   0     0      off, clamped  held at VC    kept
+Idle              0           0   0     0      off, clamped  held at VC    kept
+Integrate         0           1   0     0      on            free-running  one more per spike
+Read              0           0   1     0      off           held at VC    B drives the column
+Write (clear)     0           0   0     1      off           held at VC    B and A take the column
+Power-down, open  1           1   0     0      off, clamped  free          kept
+================  ==========  ==  ====  =====  ============  ============  =======================
 
 A change of gr or power_down never cuts a spike short or stretches one. A
 mutex decides between the change and a rising fire, so a spike either
 completes at its full width or never starts, and every such count moves by
 0 or 1. The count is random at power-up and has meaning only after a column
-write. Note that power_down with gr high leaves the node free and the
-comparator off, so the node discharges and the pixel fires once at wake.
-The sequencer never does this, and the model follows it.
+write.
+
+In power-down with the window open (power_down and gr high) the node is
+free and the comparator off. At
+wake-up a node below the trip level fires once and a node above it does
+not, however close, because MN21 gives back the charge that the input pair
+draws from the node as its tail turns on (design review, F12). The period
+after such a wake-up spike runs up to 7% short while the bias line
+settles. The sequencer never uses this mode, and the model follows it.
+
+When gr rises the reset keeps the node at VC for 12 to 17 ns more, until
+the comparator's tail current has settled, so that the pair's charge comes
+from vc and not from the node (design review, F31). The window's first
+period therefore starts at VC, like every other.
+
+saturate selects the count's behaviour at 0xFF. Low, the count wraps
+modulo 256, as every count row of the specification requires. High, a
+spike that finds the count at 0xFF leaves it there, so a bright pixel never
+reads lower than a dim one. The pixel latches saturate only while its
+reset holds the node (gr and run low), so the level at the start of a
+window holds until the window's last spike has completed.
 
 4.2 Timing
 ----------
@@ -122,6 +142,7 @@ column word to write rise            50 ns   column line settling, 150 fF
 write pulse                          80 ns   B written through the column
 write fall to column released        30 ns   hold of the written word
 gr fall to read, write, power_down   150 ns  a spike in flight completes
+gr fall to a saturate change         150 ns  a spike in flight completes
 read rise to column sampled          200 ns  column read settling, 150 fF
 ===================================  ======  ======================================
 
@@ -131,29 +152,33 @@ read rise to column sampled          200 ns  column read settling, 150 fF
 The sequencer (rtl/toktally_sequencer.sv) orders one frame per request:
 power-down released, wake, a column write of 0 that clears the count, the
 gr window, the guard, and readout, then power-down again. It resets into
-power-down with every output low but power_down. rst_n asserts at once and
+power-down with the columns driven with word 0 and every other output low
+but power_down. The columns carry word 0 whenever power_down is high, so a
+stored one never charges a floating column. rst_n asserts at once and
 is released through two flip-flops, so every state flip-flop leaves reset
 on the same clock edge. frame_request must be synchronous to clk and is
 ignored while busy is high. Every control output comes from a flip-flop.
 Its ports are given in the following table.
 
-=============  =========  =====  ===================================================
-Port           Direction  Width  Function
-=============  =========  =====  ===================================================
-clk            in         1      clock
-rst_n          in         1      asynchronous reset, active low
-frame_request  in         1      starts a frame when idle
-power_down     out        1      pixel power-down, high when idle and in reset
-gr             out        1      integration window
-read           out        1      pixel drives its count onto the column
-write          out        1      count follows the column
-column_drive   out        1      enable of the column's tri-state drivers
-column_word    out        8      word driven for the clear, always 0
-column_in      in         8      column as read, sampled on the edge that ends read
-count          out        8      captured count, 0 after reset
-count_valid    out        1      count captured, cleared by the next accepted request
-busy           out        1      frame in progress
-=============  =========  =====  ===================================================
+================  =========  =====  ============================================================
+Port              Direction  Width  Function
+================  =========  =====  ============================================================
+clk               in         1      clock
+rst_n             in         1      asynchronous reset, active low
+frame_request     in         1      starts a frame when idle
+saturate_request  in         1      saturate level of the next frame, taken with the request
+power_down        out        1      pixel power-down, high when idle and in reset
+gr                out        1      integration window
+read              out        1      pixel drives its count onto the column
+write             out        1      count follows the column
+saturate          out        1      pixel's saturate, held for the frame, 0 after reset
+column_drive      out        1      enable of the column's tri-state drivers, high in power-down
+column_word       out        8      word driven for the clear and in power-down, always 0
+column_in         in         8      column as read, sampled on the edge that ends read
+count             out        8      captured count, 0 after reset
+count_valid       out        1      count captured, cleared by the next accepted request
+busy              out        1      frame in progress
+================  =========  =====  ============================================================
 
 The times are parameters in ns, each rounded up to whole clock cycles with
 at least one cycle a phase. Their defaults are given in the following
@@ -164,7 +189,7 @@ Parameter        Default    Cycles at 20 ns  Meaning
 ===============  =========  ===============  ====================================
 CLOCK_NS         20         -                clock period (50 MHz)
 WINDOW_NS        1,000,000  50,000           gr high (1 ms)
-WAKE_NS          500        25               power_down fall to column drivers on
+WAKE_NS          500        25               power_down fall to the clear
 COLUMN_SETUP_NS  50         3                drivers on to write rise
 WRITE_NS         80         4                write pulse
 WRITE_HOLD_NS    30         2                write fall to drivers off
@@ -179,15 +204,16 @@ and gr low, sits before gr rises.
 ==========  =================================================================
 Time, ns    Event
 ==========  =================================================================
-0           power_down falls, busy rises
-500         column drivers on with word 0
+0           power_down falls, busy rises, column drivers on with word 0
 560         write rises
 640         write falls
 680         drivers off
 700         gr rises
 700 + W     gr falls, W being the window
 +160        read rises
-+200        count_valid rises, read falls and power_down rises
++200        count_valid rises, read falls
++220        column drivers on with word 0
++240        power_down rises, busy falls
 ==========  =================================================================
 
 5 Model

@@ -316,3 +316,165 @@ repairs above were built and have not been given to a separate reviewer.
      - It trips at the first stage's balance at every corner and needs no
        bias for its sink, which the quench relies on (pd_race rows).
 
+
+6 Review of the landed specification
+====================================
+
+The landing that built the whole specification was reviewed by rerunning CI
+from a clean clone, reading the netlists, the layout script, the model, the
+sequencer and the flow, and running bench variants at words, levels and
+currents that CI does not use. Its findings F11 to F25, and F26 to F31 from
+further reviews of the plan's changes for them, are given in the following
+table. The failing cases are the reviewers' figures. Rows marked open are
+taken up by later work, named by its subject.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F11
+     - Power-down at fast reads 65.9 nA with 0xFF written against the
+       50 nA limit, and only 0xA5 was measured.
+     - Fails a binding row
+     - The sum gate sits behind a stacked header and footer switched by
+       sleep (the pixel's hold), the column and write pass PMOS are
+       stacked, and every pull-up that is off in power-down is a stack of
+       two (section 7 of the design failure record).
+     - powerdown_current on the larger of 0x00 and 0xFF, with retention of
+       both (powerdown_retention).
+   * - F12
+     - Waking with the node 9 to 20 mV above VREF and no light fires one
+       spike, because the tail's turn-on draws the input pair's channel
+       charge from the free node.
+     - Miscount in use
+     - MN21, an NMOS of 0.6/0.4 um on sense whose source and drain are run,
+       gives the charge back as run rises, before the tail draws it.
+     - wake_above at slow and fast, node 5 and 20 mV above VREF after 2 us
+       of power-down; wake_far; wake and wake_overdrive unchanged.
+   * - F13
+     - The sequencer leaves the columns floating in power-down while the
+       bench holds them low.
+     - Medium
+     - The sequencer drives word 0 on the columns whenever power_down is
+       high, from its reset on.
+     - An assertion in the sequencer testbench (sequencer row) and a check
+       in the reset test; powerdown drives word 0 in both power-downs.
+   * - F14
+     - The default window wraps the count above about 2 nA, and the window
+       is fixed at synthesis.
+     - Medium
+     - Open, taken up with the sequencer's run-time window. The saturating
+       mode below stops the count at 0xFF meanwhile.
+     - carry_ff_saturate, saturate_edge, rcm_saturate; sequencer frames
+       with saturate high.
+   * - F15
+     - The sequencer testbench passes three timing mutations and runs one
+       parameter set.
+     - Medium
+     - Open, taken up with the sequencer's run-time window.
+     -
+   * - F16
+     - The flow's DRC uses the reduced deck and ignores antennas.
+     - Low
+     - Open, taken up with the flow's repairs.
+     -
+   * - F17
+     - Static timing reads one extraction corner at slow and fast.
+     - Low
+     - Open, taken up with the flow's repairs.
+     -
+   * - F18
+     - The agreement row at 1 nA cannot see the dead time.
+     - Medium
+     - Open, taken up with the model's checks.
+     -
+   * - F19
+     - The model's equations and tests are thinner than its record.
+     - Low
+     - Open, taken up with the model's checks.
+     -
+   * - F20
+     - The model's leakage comes from one node voltage.
+     - Low
+     - Open, taken up with the model's checks.
+     -
+   * - F21
+     - The counter memory's columns end on one edge and its lines enter
+       from one side, so it cannot be tiled.
+     - High for the array
+     - Redrawn: columns on Metal4 from the top edge to the bottom edge, the
+       row lines on Metal3 through the block, every port on the boundary.
+     - The layout's DRC and LVS; the tile's abutment comes with the drawn
+       pixel.
+   * - F22
+     - The counter memory takes 4,091 um2, seven times a standard-cell
+       counter.
+     - High for the array
+     - Redrawn with shared diffusion and lines over the device rows.
+     - rcm.area_um2 from the sign-off.
+   * - F23
+     - Thin rails, one strap, one tap per cell.
+     - Medium
+     - Redrawn with a vdd and vss strap in every slice and tap strips.
+     - The layout's DRC and LVS.
+   * - F24
+     - Nothing shields the dynamic nodes from above, and A's drift is not
+       printed.
+     - Medium
+     - A Metal5 shield on vss over every A node, and rcm.sp prints A's
+       largest drift while it floats.
+     - rcm.a_drift_pct beside rcm.b_excursion_pct.
+   * - F25
+     - make logic and make flow exit 0 on a failing figure.
+     - Low
+     - Open, taken up with the sequencer's run-time window.
+     -
+   * - F26
+     - A second stage that waits for the mirror's current would freeze the
+       pixel with the node far below VREF.
+     - High
+     - No part of the enable waits on the mirror. MN21 acts on run alone,
+       and the reset's hold delay is a fixed delay.
+     - wake_far at slow and fast: one spike at once, and the period after
+       it within 10% of the next (6 to 7% short while the bias line
+       settles).
+   * - F27
+     - The power-down rule allowed single off PMOS across the supply.
+     - High
+     - The rule is now two devices in series on every off path, or a
+       stacked header (F11).
+     - powerdown_current at 0x00 and 0xFF.
+   * - F28
+     - A saturate edge inside a late spike's phase_w could cut or start a
+       write.
+     - Medium
+     - The driver latches saturate while sleep (the pixel's hold) is high,
+       so no edge reaches phase_w during a window or a spike.
+     - saturate_edge at slow and fast, saturate toggling every 4 ns across
+       spikes at 0xFF, latched high and low.
+   * - F29
+     - The CI budget was stale, and the tile adds to it.
+     - Medium
+     - The mismatch sample counts two spikes across 0x7F instead of four.
+       The mismatch row stays on the extracted counter memory, because a
+       configuration's layout key applies to every bench and the locked
+       rows share one configuration.
+     - The CI time record.
+   * - F30
+     - The sequencer's reset leaves the columns floating.
+     - Medium-low
+     - Word 0 is driven from reset (F13).
+     - The reset test.
+   * - F31
+     - Every window starts with a 46 to 54 mV kick on the node, so every
+       first period is 16 to 18% short.
+     - Medium
+     - The reset now releases the node 12 to 17 ns after gr rises, through
+       a starved delay in mode_decode, once the tail current has settled.
+       The model's part is open, taken up with the model's checks.
+     - window_start_step at every corner (at most 10 mV).

@@ -39,9 +39,10 @@ rerun since.
    * - Enabling with sense 5 to 20 mV above VREF pulses fire_raw
      - The mirror's diode node floats to vdd while the tail is off and
        settles about 60 ns after the output.
-     - Open. In the pixel the node sits at VC whenever run rises, so no
-       pulse is seen; gating the output stage until the mirror conducts is
-       the candidate fix.
+     - Closed (section 7). The pulse was not the diode node's: the tail's
+       turn-on draws the input pair's channel charge from the free node,
+       which really falls below VREF. MN21 gives that charge back, and the
+       reset holds the node at a window's start until the tail has settled.
 
 2 Reset chain and mode decode
 =============================
@@ -331,3 +332,59 @@ rerun since.
      - The model's held-node bug above.
      - Both removed once the model was fixed. The dark frame must now give
        exactly 0 spikes.
+
+7 Power-down, waking, window start and saturation
+=================================================
+
+The figures of this section come from scratch decks that split the pixel's
+supply by block and list each device's drain current at fast (power-down,
+100 us shortened to 20 us) and from the wake and window_start benches, all
+on the schematic of the counter memory, on 2026-12-23. They were not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Power-down 48.8 nA with 0x00 written and 66.3 nA with 0xFF at fast,
+       of which the counter memory drew 38.4 and 55.9 nA
+     - Each slice's sum gate had one off PMOS of 0.3/0.13 um across the
+       supply in each branch (1.4 to 1.6 nA each), and a stored one leaked
+       through the column pass PMOS into a column held low and through the
+       write gate's PMOS into the sum.
+     - The sum gate's pull-ups sit behind a stacked header and its
+       pull-downs behind a stacked footer, both off while sleep (the
+       pixel's hold) is high; the column, write and output pull-ups are
+       stacks of two. 31.5 and 33.8 nA on the schematic.
+   * - Stacking two 0.3/0.13 um PMOS saved only a third: 0.48 nA against
+       0.70 nA for one 0.15/0.13 um device
+     - In this kit the stack effect of off PMOS is weak, while a longer
+       channel raises the PMOS threshold.
+     - The write gate's PMOS became two 0.15/0.5 um devices, and the other
+       stacks use 0.25 or 0.5 um where speed allows.
+   * - Waking from power-down with the window open fired one spike with the
+       node 5 to 50 mV above VREF (a 42 mV fall at slow, 43 mV at fast)
+     - As the bias line recovers and the tail turns on, the input pair's
+       channel charge forms under MN1 and is drawn from the free node.
+     - MN21, 0.6/0.4 um with its source and drain on run, releases a
+       matching charge into sense as run rises, before the tail draws it.
+       The net step is +2.7 mV at slow and +8.2 mV at fast, upwards, and
+       the transient low is 3.5 to 5.3 mV below the start while run is
+       still low.
+   * - Every window's first period began 48 mV (slow) and 54 mV (fast)
+       low in the dark
+     - The reset released the node when gr rose, before run and the tail.
+     - hold falls through a starved delay (MN34 and MP32 of 0.15/4 um) that
+       holds the reset 12 to 17 ns after gr rises, while rising at once.
+       The node then moves 1.2 to 5.1 mV over the first 50 ns, mostly the
+       reset switch's own release.
+   * - After a wake-up with the node 0.3 V below VREF under light, the next
+       period ran 6 to 7% short (117 ns against 125 ns at slow and fast)
+     - The first spike comes 26 to 66 ns after the release, while the bias
+       line is still settling, and the rest of the pair's charge is drawn
+       from the free node as the tail current keeps rising.
+     - None. Every spike is counted and the periods after it are normal;
+       wake_far_period holds it within 10%.
+

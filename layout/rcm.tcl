@@ -4,507 +4,1167 @@
 
 set output build/layout/rcm.gds
 
-# Every cell has the same four rows, from the top: PMOS, NMOS, vss rail,
-# NMOS, PMOS. Gate contacts face the channel between a PMOS and an NMOS row,
-# where each net has one Metal3 track. Pins reach their track by straight
-# stubs, on Metal2 from PMOS rows and on Metal1 from NMOS rows, and nets
-# cross between channels on Metal4 risers. Source and drain stubs sit
-# 0.17 um outside the diffusion to keep their spacing from the gate's stub.
-
-# -----------------------------------------------------------------------------
-# Heights (um)
-# -----------------------------------------------------------------------------
-
-set rail(vdd_top)    16.75
-set rail(vss)         0.0
-set rail(vdd_bottom) -9.55
-
-# gate contact height and channel side of each row
-set row(p1) {15.15 down vdd_top}
-set row(n1) {1.6 up vss}
-set row(n2) {-1.6 down vss}
-set row(p2) {-7.95 up vdd_bottom}
-
-proc track_of {tracks net channel} {
-    foreach {name c k reach} $tracks {
-        if {$name eq $net && $c == $channel} {return [track_y $channel $k]}
-    }
-    error "no track for $net"
-}
-
-# Lines across the cells are 1.2 um apart and 1.2 um from the local tracks,
-# because their coupling at the 0.45 um track pitch doubled their load.
-set track(1) {2.45 3.65 4.85 6.05 7.25 7.7 8.15 8.6 9.05 9.5 10.7 11.9 13.1 14.3}
-set track(2) {-2.45 -3.65 -4.1 -4.55 -5.0 -5.45 -5.9 -7.1}
-
-proc track_y {channel k} {lindex $::track($channel) $k}
-
-# channel 1 tracks, bottom up, and channel 2, top down
-set lines1 {hold 0 read_en 1 write_en 2 phase_w 3 phase_w_b 10 hold_b 11 write_en_b 12 read_en_b 13}
-set lines2 {phase_a 0 phase_a_b 7}
-
 # -----------------------------------------------------------------------------
 # Drawing primitives
 # -----------------------------------------------------------------------------
 
 proc snap {x} {expr {round($x / 0.005) * 0.005}}
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3f [snap [expr {min($x1, $x2)}]]] [format %.3f [snap [expr {min($y1, $y2)}]]] \
-        [format %.3f [snap [expr {max($x1, $x2)}]]] [format %.3f [snap [expr {max($y1, $y2)}]]]
+proc fmt {x} {format %.3f [snap $x]}
+
+# Shapes given a net are kept for the spacing check.
+proc rect {layer x1 y1 x2 y2 {net ""}} {
+    set left   [fmt [expr {min($x1, $x2)}]]
+    set bottom [fmt [expr {min($y1, $y2)}]]
+    set right  [fmt [expr {max($x1, $x2)}]]
+    set top    [fmt [expr {max($y1, $y2)}]]
+    box values $left $bottom $right $top
     paint $layer
+    if {$net ne ""} {lappend ::shapes [list $layer $net $left $bottom $right $top]}
 }
 
-proc via {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+proc square {layer x y half {net ""}} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $net
 }
 
-# lines 0.2 um wide, ending 0.15 um past the end points
-proc vline {layer x y1 y2} {
-    rect $layer [expr {$x - 0.1}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.1}] [expr {max($y1, $y2) + 0.15}]
+# Via1 and Via2 on a Metal1 point. The Metal2 bar is long enough for its
+# minimum area, and flat, so that stacks on neighbouring tracks keep their
+# spacing at any offset.
+proc stack {x y net {pad 1}} {
+    if {$pad} {rect metal1 [expr {$x - 0.105}] [expr {$y - 0.225}] [expr {$x + 0.105}] [expr {$y + 0.225}] $net}
+    square via1 $x $y 0.1
+    rect metal2 [expr {$x - 0.37}] [expr {$y - 0.1}] [expr {$x + 0.37}] [expr {$y + 0.1}] $net
+    square via2 $x $y 0.1
 }
 
-proc hline {layer y x1 x2} {
-    rect $layer [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.1}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.1}]
+proc via3_at {x y net} {
+    square via3 $x $y 0.1
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}] $net
 }
 
 proc pin_label {text layer x y {port 0}} {
-    box values [format %.3f [snap $x]] [format %.3f [snap $y]] [format %.3f [snap $x]] [format %.3f [snap $y]]
+    box values [fmt $x] [fmt $y] [fmt $x] [fmt $y]
     label $text c $layer
     if {$port} {port make}
 }
 
-proc where {label} {
-    findlabel $label
-    lrange [box values] 0 1
+# -----------------------------------------------------------------------------
+# Spacing check
+# -----------------------------------------------------------------------------
+# Shapes of two nets on one layer must keep the layer's spacing, and shapes
+# that touch are a short. Rows and tracks are placed by hand, so the check
+# names both nets before DRC or LVS would, and stops the script.
+
+array set spacing {
+    poly   0.18
+    metal1 0.18
+    metal2 0.21
+    metal3 0.21
+    metal4 0.21
+    metal5 0.21
+}
+
+proc check_spacing {cell shapes} {
+    global spacing
+    set errors 0
+    foreach layer [array names spacing] {
+        set rule $spacing($layer)
+        set list {}
+        foreach shape $shapes {
+            if {[lindex $shape 0] eq $layer} {lappend list [lrange $shape 1 end]}
+        }
+        set list [lsort -real -index 1 $list]
+        set n [llength $list]
+        for {set i 0} {$i < $n} {incr i} {
+            lassign [lindex $list $i] net_a ax1 ay1 ax2 ay2
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                lassign [lindex $list $j] net_b bx1 by1 bx2 by2
+                if {$bx1 >= $ax2 + $rule} break
+                if {$net_a eq $net_b} continue
+                set dx [expr {max(0.0, max($bx1 - $ax2, $ax1 - $bx2))}]
+                set dy [expr {max(0.0, max($by1 - $ay2, $ay1 - $by2))}]
+                if {hypot($dx, $dy) < $rule - 1e-6} {
+                    puts "spacing: $cell $layer $net_a ($ax1 $ay1 $ax2 $ay2) $net_b ($bx1 $by1 $bx2 $by2)"
+                    incr errors
+                }
+            }
+        }
+    }
+    if {$errors} {error "$cell: $errors spacing errors"}
 }
 
 # -----------------------------------------------------------------------------
 # Device rows
 # -----------------------------------------------------------------------------
-# A row lists {gap name type w l left gate right}: the gap from the previous
-# diffusion, then the nets on the left and right diffusion and the gate.
-# Gaps are 0.25 um where the facing nets are shared or both are supplies,
-# 0.35 um beside one via and 0.55 um between two vias.
+# A row is PMOS over NMOS between a vdd and a vss rail, drawn with the PMOS
+# on top and mirrored when flipped. Its columns serve both types in step: an
+# item is {c net} for a contact, {g net l w} for a gate, - where diffusion
+# runs on, and . where there is none; a third entry is the column's least
+# distance from the one before. Stacks share one diffusion strip. Gates of
+# one net that share a column or a diffusion node form one poly ring with a
+# single contact. Every gate contact and every contact of a signal net
+# reaches its net's Metal3 track in the gap between the types by a stacked
+# via, so the gap holds no Metal2 wiring. A track named net:tag is a second
+# track of a net, reached only by risers.
 
-proc channel_of {rowname} {expr {$rowname in {p1 n1} ? 1 : 2}}
+array set rule {
+    tap_half     0.15
+    tap_gap      0.33
+    rail_half    0.25
+    track_pitch  0.41
+    track_margin 0.35
+    cut_half     0.08
+    gate_cut     0.11
+    gate_neck    0.14
+    neck         0.07
+    enclose      0.07
+    space_same   0.18
+    space_other  0.35
+    strap_clear  0.39
+    end_space    0.51
+    first_cut    0.255
+    well_over    0.31
+    well_tap     0.24
+}
 
-proc draw_row {name devices} {
-    global row rail pins right tracked
-    lassign $row($name) yg side supply
-    set s [expr {$side eq "up" ? 1 : -1}]
-    set x 1.0
-    set previous {}
-    foreach device $devices {
-        lassign $device gap id type w l left gate rightnet
-        set x [expr {$x + $gap}]
-        set well [expr {$type eq "pmos" ? 0.31 : 0.0}]
-        box values [format %.3f [expr {$x - $well}]] 0 [format %.3f [expr {$x - $well}]] 0
-        magic::gencell sg13g2::sg13_lv_$type $id w $w l $l nf 1 guard 0 \
-            topc [expr {$s > 0}] botc [expr {$s < 0}] viasrc 0 viadrn 0 viagate 0
-        lassign [where $id/D] xd yd
-        lassign [where $id/G] xg ygate
-        select cell $id
-        set dx [snap [expr {$x + 0.15 - $xd}]]
-        set dy [snap [expr {$yg - $ygate}]]
-        if {$dx > 0} {move e [format %.3f $dx]} elseif {$dx < 0} {move w [format %.3f [expr {-$dx}]]}
-        if {$dy > 0} {move n [format %.3f $dy]} elseif {$dy < 0} {move s [format %.3f [expr {-$dy}]]}
-        select clear
-        lassign [where $id/D] xd yd
-        lassign [where $id/S] xs ys
-        lassign [where $id/G] xg ygate
+# heights in a row from its band widths and track count
+proc row_geometry {n_band p_band tracks} {
+    global rule
+    set n_center [expr {$rule(tap_half) + $rule(tap_gap) + $n_band / 2}]
+    set bottom   [expr {$n_center + $n_band / 2 + $rule(track_margin)}]
+    set top      [expr {$bottom + $rule(track_pitch) * ($tracks - 1)}]
+    set p_center [expr {$top + $rule(track_margin) + $p_band / 2}]
+    set height   [expr {$p_center + $p_band / 2 + $rule(tap_gap) + $rule(tap_half)}]
+    return [list $n_center $bottom $top $p_center $height]
+}
 
-        # gate stub into the channel, or a bar to the previous gate across
-        # a stack's inner node
-        set shared [expr {$previous ne "" && [lindex $previous 3] eq $gate && [lindex $previous 0] eq $left
-                          && "$left,[channel_of $name]" ni $tracked && $left ni {vdd vss}}]
-        if {$shared} {
-            rect metal1 [expr {[lindex $previous 4] - 0.13}] [expr {$yg - 0.08}] [expr {$xg + 0.13}] [expr {$yg + 0.08}]
-        } else {
-            lappend pins [list $gate $xg [expr {$yg + $s * 0.45}] $name]
-            rect metal1 [expr {$xg - 0.13}] $yg [expr {$xg + 0.13}] [expr {$yg + $s * 0.6}]
+proc item_kind {item} {
+    if {$item eq "-" || $item eq "."} {return $item}
+    return [lindex $item 0]
+}
+
+proc group_root {key} {
+    upvar parent parent
+    while {$parent($key) ne $key} {set key $parent($key)}
+    return $key
+}
+
+proc place_columns {name spec x0} {
+    global rule
+    upvar #0 row_$name row
+    set n [llength $spec]
+    set row(n) $n
+    foreach side {P N} k {0 1} {
+        for {set j 0} {$j < $n} {incr j} {
+            set row($side,$j) [lindex $spec $j $k]
         }
+    }
 
-        # left diffusion, shared with the previous device or on its own
-        if {$previous ne "" && [lindex $previous 0] eq $left && $left ni {vdd vss}} {
-            lassign $previous net xp yp
-            # each half at its own contact height, joined in the gap
-            set xj [snap [expr {($xp + $xd) / 2}]]
-            rect metal1 [expr {$xp - 0.13}] [expr {$yp - 0.08}] [expr {$xj + 0.1}] [expr {$yp + 0.08}]
-            rect metal1 [expr {$xj - 0.1}] [expr {$yd - 0.08}] [expr {$xd + 0.13}] [expr {$yd + 0.08}]
-            rect metal1 [expr {$xj - 0.1}] [expr {min($yp, $yd) - 0.08}] [expr {$xj + 0.1}] [expr {max($yp, $yd) + 0.08}]
-            if {"$left,[channel_of $name]" in $tracked} {
-                set xm [snap [expr {($xp + $xd) / 2}]]
-                set ym [expr {($yp + $yd) / 2}]
-                rect metal1 [expr {$xm - 0.15}] [expr {$ym - $s * 0.2}] [expr {$xm + 0.15}] [expr {$ym + $s * 0.08}]
-                lappend pins [list $left $xm [expr {$ym - $s * 0.05}] $name]
+    # contact widths
+    foreach side {P N} {
+        for {set j 0} {$j < $n} {incr j} {
+            if {[item_kind $row($side,$j)] ne "c"} continue
+            set wide 0.30
+            foreach dir {-1 1} {
+                for {set k [expr {$j + $dir}]} {$k >= 0 && $k < $n} {incr k $dir} {
+                    set kind [item_kind $row($side,$k)]
+                    if {$kind eq "g"} {set wide [expr {max($wide, [lindex $row($side,$k) 3])}]}
+                    if {$kind ne "-"} break
+                }
             }
-        } else {
-            sd_pin $left $xd $yd -1 $s $name $supply
+            set row($side,$j,wide) $wide
         }
-        set previous [list $rightnet $xs $ys $gate $xg]
-        set x [expr {$xs + 0.15}]
-        set right [expr {max($right, $x)}]
+    }
 
-        # right diffusion, unless the next device shares it
-        set next [lindex $devices [expr {[lsearch -exact $devices $device] + 1}]]
-        if {$next eq "" || [lindex $next 5] ne $rightnet || $rightnet in {vdd vss}} {
-            sd_pin $rightnet $xs $ys 1 $s $name $supply
+    # gate groups
+    foreach side {P N} {
+        for {set j 0} {$j < $n} {incr j} {
+            if {[item_kind $row($side,$j)] eq "g"} {set parent($side,$j) $side,$j}
         }
+    }
+    for {set j 0} {$j < $n} {incr j} {
+        if {[info exists parent(P,$j)] && [info exists parent(N,$j)]
+            && [lindex $row(P,$j) 1] eq [lindex $row(N,$j) 1]} {
+            set parent([group_root P,$j]) [group_root N,$j]
+        }
+    }
+    foreach side {P N} {
+        set gate ""
+        for {set j 0} {$j < $n} {incr j} {
+            set kind [item_kind $row($side,$j)]
+            if {$kind eq "g"} {
+                if {$gate ne "" && [lindex $row($side,$gate) 1] eq [lindex $row($side,$j) 1]} {
+                    set parent([group_root $side,$gate]) [group_root $side,$j]
+                }
+                set gate $j
+            } elseif {$kind ne "-"} {
+                set gate ""
+            }
+        }
+    }
+    set row(groups) {}
+    foreach key [lsort [array names parent]] {
+        lappend members([group_root $key]) $key
+    }
+    foreach root [lsort [array names members]] {
+        lappend row(groups) $members($root)
+    }
+    foreach group $row(groups) {
+        set columns [lsort -unique [lmap key $group {lindex [split $key ,] 1}]]
+        foreach key $group {set row($key,single) [expr {[llength $columns] == 1}]}
+    }
+
+    # x positions
+    set x $x0
+    foreach side {P N} {set last($side) ""; set broken($side) 0}
+    for {set j 0} {$j < $n} {incr j} {
+        set advance [lindex $spec $j 2]
+        if {$advance ne "" && $j > 0} {set x [expr {max($x, $row(x,[expr {$j - 1}]) + $advance)}]}
+        foreach side {P N} {
+            set item $row($side,$j)
+            set kind [item_kind $item]
+            if {$kind eq "."} {set broken($side) 1; continue}
+            if {$kind eq "-"} continue
+            if {$last($side) eq ""} {
+                if {$kind ne "c"} {error "$name: $side strip starts with a gate at $j"}
+                set x [expr {max($x, $x0 + $rule(first_cut))}]
+                continue
+            }
+            set p $last($side)
+            set previous $row($side,$p)
+            set previous_kind [item_kind $previous]
+            if {$broken($side)} {
+                if {$previous_kind ne "c" || $kind ne "c"} {error "$name: $side strip ends on a gate at $j"}
+                set distance $rule(end_space)
+            } elseif {$previous_kind eq "c" && $kind eq "c"} {
+                error "$name: $side contacts $p and $j touch"
+            } elseif {$previous_kind eq "g" && $kind eq "g"} {
+                set space [expr {[lindex $previous 1] eq [lindex $item 1] ? $rule(space_same) : $rule(space_other)}]
+                set distance [expr {[lindex $previous 2] / 2 + $space + [lindex $item 2] / 2}]
+            } else {
+                if {$previous_kind eq "c"} {
+                    set c $p; set g $j; set gate $item; set net [lindex $previous 1]
+                } else {
+                    set c $j; set g $p; set gate $previous; set net [lindex $item 1]
+                }
+                set edge [expr {[lindex $gate 3] >= $row($side,$c,wide) ? $rule(gate_cut) : $rule(gate_neck)}]
+                set distance [expr {$rule(cut_half) + $edge + [lindex $gate 2] / 2}]
+                # A lone gate has its contact level with it, so a strap
+                # beside it needs 0.39 um.
+                if {$net ni {vdd vss} && $row($side,$g,single)} {
+                    set distance [expr {max($distance, $rule(strap_clear))}]
+                }
+            }
+            set x [expr {max($x, $row(x,$p) + $distance)}]
+        }
+        set row(x,$j) [snap $x]
+        foreach side {P N} {
+            if {[item_kind $row($side,$j)] in {c g}} {set last($side) $j; set broken($side) 0}
+        }
+    }
+    set row(end) [expr {$row(x,[expr {$n - 1}]) + $rule(first_cut)}]
+    return $row(end)
+}
+
+# base is the y of the row's lower rail
+proc draw_row {name x0 x1 base flip n_band p_band tracks reach} {
+    global rule
+    upvar #0 row_$name row
+    set n $row(n)
+    lassign [row_geometry $n_band $p_band [llength $tracks]] n_center bottom top p_center height
+    array set row [list h $height base $base flip $flip n_band $n_band p_band $p_band \
+        n_center $n_center p_center $p_center]
+    proc ::row_y {u} [list expr "$flip ? $base + $height - \$u : $base + \$u"]
+
+    # track heights
+    set k 0
+    foreach keys $tracks {
+        foreach key $keys {
+            if {[info exists track($key)]} {error "$name: $key has two tracks"}
+            set track($key) [expr {$top - $k * $rule(track_pitch)}]
+            set stacks($key) {}
+            set points($key) {}
+        }
+        incr k
+    }
+    set row(tracks) [array get track]
+
+    # diffusion, contacts and straps
+    foreach side {P N} {
+        set center [expr {$side eq "P" ? $p_center : $n_center}]
+        set diffusion [expr {$side eq "P" ? "pdiff" : "ndiff"}]
+        set cut [expr {$side eq "P" ? "pdc" : "ndc"}]
+        set items {}
+        for {set j 0} {$j < $n} {incr j} {
+            if {[item_kind $row($side,$j)] in {c g .}} {lappend items $j}
+        }
+        set previous ""
+        foreach j $items {
+            set item $row($side,$j)
+            set kind [item_kind $item]
+            set x $row(x,$j)
+            if {$kind eq "g"} {
+                lassign $item - net l w
+                rect $diffusion [expr {$x - $l / 2}] [row_y [expr {$center - $w / 2}]] \
+                    [expr {$x + $l / 2}] [row_y [expr {$center + $w / 2}]]
+            }
+            if {$previous ne "" && $kind ne "." && [item_kind $row($side,$previous)] ne "."} {
+                draw_joint $side $center $diffusion $previous $j
+            }
+            if {$kind eq "c"} {
+                set wide $row($side,$j,wide)
+                set cut_height [expr {max(0.16, $wide - 2 * $rule(enclose))}]
+                set next [lindex $items [expr {[lsearch $items $j] + 1}]]
+                if {$previous eq "" || [item_kind $row($side,$previous)] eq "."} {
+                    rect $diffusion [expr {$x - 0.15}] [row_y [expr {$center - $wide / 2}]] $x [row_y [expr {$center + $wide / 2}]]
+                }
+                if {$next eq "" || [item_kind $row($side,$next)] eq "."} {
+                    rect $diffusion $x [row_y [expr {$center - $wide / 2}]] [expr {$x + 0.15}] [row_y [expr {$center + $wide / 2}]]
+                }
+                rect $cut [expr {$x - 0.08}] [row_y [expr {$center - $cut_height / 2}]] \
+                    [expr {$x + 0.08}] [row_y [expr {$center + $cut_height / 2}]]
+                set net [lindex $item 1]
+                rect metal1 [expr {$x - 0.105}] [row_y [expr {$center - $cut_height / 2 - 0.05}]] \
+                    [expr {$x + 0.105}] [row_y [expr {$center + $cut_height / 2 + 0.05}]] $net
+                draw_strap $name $side $j $net $center track stacks
+            }
+            set previous $j
+        }
+    }
+
+    # gate rings and contacts
+    foreach group $row(groups) {
+        set net [lindex $row([lindex $group 0]) 1]
+        if {![info exists track($net)]} {error "$name: no track for gate net $net"}
+        set u $track($net)
+        set left 1e9
+        set right -1e9
+        foreach key $group {
+            lassign [split $key ,] side j
+            lassign $row($key) - - l w
+            set x $row(x,$j)
+            set left [expr {min($left, $x - $l / 2)}]
+            set right [expr {max($right, $x + $l / 2)}]
+            if {$side eq "P"} {
+                set end [expr {$p_center + $w / 2 + 0.18}]
+            } else {
+                set end [expr {$n_center - $w / 2 - 0.18}]
+            }
+            rect poly [expr {$x - $l / 2}] [row_y $end] [expr {$x + $l / 2}] [row_y $u] $net
+        }
+        set pad_x [snap [expr {($left + $right) / 2}]]
+        set left [expr {min($left, $pad_x - 0.15)}]
+        set right [expr {max($right, $pad_x + 0.15)}]
+        rect poly $left [row_y [expr {$u - 0.15}]] $right [row_y [expr {$u + 0.15}]] $net
+        square pc $pad_x [row_y $u] 0.08
+        stack $pad_x [row_y $u] $net
+        lappend stacks($net) $pad_x
+    }
+
+    # tracks
+    foreach {key point} $reach {
+        if {[info exists track($key)]} {lappend points($key) $point}
+    }
+    foreach key [array names track] {
+        set net [lindex [split $key :] 0]
+        set low 1e9
+        set high -1e9
+        foreach point [concat $stacks($key) $points($key)] {
+            if {$point eq "left"} {set low $x0; continue}
+            if {$point eq "right"} {set high $x1; continue}
+            set low [expr {min($low, $point - 0.15)}]
+            set high [expr {max($high, $point + 0.15)}]
+        }
+        if {$high < $low} continue
+        set y [row_y $track($key)]
+        set xs [lsort -real $stacks($key)]
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a > 0.01 && $b - $a < 0.96} {rect metal2 $a [expr {$y - 0.1}] $b [expr {$y + 0.1}] $net}
+        }
+        if {$high - $low < 0.74} {
+            set middle [expr {($high + $low) / 2}]
+            set low [expr {$middle - 0.37}]
+            set high [expr {$middle + 0.37}]
+        }
+        rect metal3 $low [expr {$y - 0.1}] $high [expr {$y + 0.1}] $net
+        set row(span,$key) [list $low $high]
     }
 }
 
-# A supply pin runs on Metal1 to its rail; any other takes a via just
-# outside the diffusion.
-proc sd_pin {net x y out s name supply} {
-    global rail pins
-    if {$net in {vdd vss}} {
-        rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $rail($supply)
+# Diffusion between two items of one side: an inner node between gates, or
+# a contact's area, which narrows 0.07 um before a thinner gate.
+proc draw_joint {side center diffusion a b} {
+    global rule
+    upvar row row
+    set item_a $row($side,$a)
+    set item_b $row($side,$b)
+    set xa $row(x,$a)
+    set xb $row(x,$b)
+    if {[item_kind $item_a] eq "g" && [item_kind $item_b] eq "g"} {
+        set w [lindex $item_a 3]
+        if {$w != [lindex $item_b 3]} {error "inner node between widths $w and [lindex $item_b 3]"}
+        rect $diffusion [expr {$xa + [lindex $item_a 2] / 2}] [row_y [expr {$center - $w / 2}]] \
+            [expr {$xb - [lindex $item_b 2] / 2}] [row_y [expr {$center + $w / 2}]]
         return
     }
-    set xv [expr {$x + $out * 0.17}]
-    rect metal1 [expr {min($xv - 0.15, $x - 0.13)}] [expr {$y - $s * 0.2}] \
-        [expr {max($xv + 0.15, $x + 0.13)}] [expr {$y + $s * 0.08}]
-    lappend pins [list $net $xv [expr {$y - $s * 0.05}] $name]
+    if {[item_kind $item_a] eq "c"} {
+        set wide $row($side,$a,wide)
+        lassign $item_b - - l w
+        set edge [expr {$xb - $l / 2}]
+        set neck [expr {$w < $wide ? $edge - $rule(neck) : $edge}]
+        rect $diffusion $xa [row_y [expr {$center - $wide / 2}]] $neck [row_y [expr {$center + $wide / 2}]]
+        rect $diffusion $neck [row_y [expr {$center - $w / 2}]] $edge [row_y [expr {$center + $w / 2}]]
+    } else {
+        set wide $row($side,$b,wide)
+        lassign $item_a - - l w
+        set edge [expr {$xa + $l / 2}]
+        set neck [expr {$w < $wide ? $edge + $rule(neck) : $edge}]
+        rect $diffusion $edge [row_y [expr {$center - $w / 2}]] $neck [row_y [expr {$center + $w / 2}]]
+        rect $diffusion $neck [row_y [expr {$center - $wide / 2}]] $xb [row_y [expr {$center + $wide / 2}]]
+    }
+}
+
+# A supply contact runs to its rail; a signal contact runs to its track, or
+# across the gap when the other type has the same net in that column.
+proc draw_strap {name side j net center track_name stack_name} {
+    upvar row row
+    upvar $track_name track
+    upvar $stack_name stacks
+    set x $row(x,$j)
+    if {$net eq "vdd" || $net eq "vss"} {
+        if {($net eq "vdd") != ($side eq "P")} {error "$name: $net contact on $side at $j"}
+        set rail [expr {$side eq "P" ? $row(h) : 0.0}]
+        rect metal1 [expr {$x - 0.105}] [row_y $center] [expr {$x + 0.105}] [row_y $rail] $net
+        return
+    }
+    set other [expr {$side eq "P" ? "N" : "P"}]
+    if {[item_kind $row($other,$j)] eq "c" && [lindex $row($other,$j) 1] eq $net} {
+        if {$side eq "N"} return
+        rect metal1 [expr {$x - 0.105}] [row_y $row(n_center)] [expr {$x + 0.105}] [row_y $row(p_center)] $net
+        if {[info exists track($net)]} {
+            stack $x [row_y $track($net)] $net 0
+            lappend stacks($net) $x
+        }
+        return
+    }
+    if {![info exists track($net)]} {error "$name: no track for $net at column $j"}
+    set end [expr {$side eq "P" ? $track($net) - 0.15 : $track($net) + 0.15}]
+    rect metal1 [expr {$x - 0.105}] [row_y $center] [expr {$x + 0.105}] [row_y $end] $net
+    stack $x [row_y $track($net)] $net 0
+    lappend stacks($net) $x
+}
+
+# Rails, tap strips and N-well of a row over x0 to x1. Taps stop 0.24 um
+# short of the cell's ends for the well's overlap.
+proc draw_supplies {name x0 x1 {taps 1}} {
+    global rule
+    upvar #0 row_$name row
+    set height $row(h)
+    proc ::row_y {u} [list expr "$row(flip) ? $row(base) + $height - \$u : $row(base) + \$u"]
+    rect metal1 $x0 [row_y -$rule(rail_half)] $x1 [row_y $rule(rail_half)] vss
+    rect metal1 $x0 [row_y [expr {$height - $rule(rail_half)}]] $x1 [row_y [expr {$height + $rule(rail_half)}]] vdd
+    set well_edge [expr {$row(p_center) - $row(p_band) / 2 - $rule(well_over)}]
+    rect nwell $x0 [row_y $well_edge] $x1 [row_y [expr {$height + $rule(tap_half) + $rule(well_tap)}]]
+    if {!$taps} return
+    set t0 [expr {$x0 + $rule(well_tap)}]
+    set t1 [expr {$x1 - $rule(well_tap)}]
+    rect psd $t0 [row_y -$rule(tap_half)] $t1 [row_y $rule(tap_half)]
+    rect psc [expr {$t0 + 0.07}] [row_y -0.08] [expr {$t1 - 0.07}] [row_y 0.08]
+    rect nsd $t0 [row_y [expr {$height - $rule(tap_half)}]] $t1 [row_y [expr {$height + $rule(tap_half)}]]
+    rect nsc [expr {$t0 + 0.07}] [row_y [expr {$height - 0.08}]] [expr {$t1 - 0.07}] [row_y [expr {$height + 0.08}]]
 }
 
 # -----------------------------------------------------------------------------
-# Tracks, risers, rails, wells and taps
+# Cells from rows
 # -----------------------------------------------------------------------------
-# tracks: {net channel k reach}, reach one of - left right both
-# risers: {net x ?channels?}, Metal4 joining the net's tracks in both channels,
-# or a Via3 alone on the one channel listed
 
-proc draw_wiring {cell tracks risers width} {
-    global pins rail row
-    foreach entry $tracks {
-        lassign $entry net channel k reach
-        set y [track_y $channel $k]
-        set at($net,$channel) $y
-        set xs($net,$channel) {}
-        set ends($net,$channel) $reach
+# Metal4 slots are 0.41 um apart and the first is 0.205 um in from a cell's
+# edge, so slots stay on pitch across cells and mirror onto each other in a
+# cell turned by 180 degrees.
+proc slot {i} {expr {0.205 + 0.41 * $i}}
+
+proc track_y {name key} {
+    upvar #0 row_$name row
+    array set track $row(tracks)
+    if {![info exists track($key)]} {error "$name: no track for $key"}
+    if {$row(flip)} {return [expr {$row(base) + $row(h) - $track($key)}]}
+    return [expr {$row(base) + $track($key)}]
+}
+
+proc band_y {name side} {
+    upvar #0 row_$name row
+    set u [expr {$side eq "P" ? $row(p_center) : $row(n_center)}]
+    if {$row(flip)} {return [expr {$row(base) + $row(h) - $u}]}
+    return [expr {$row(base) + $u}]
+}
+
+# Rows go bottom first as {name spec tracks bands flip}. A riser
+# {net x row ...} is a Metal4 line joining the net's tracks in those rows;
+# row=key lands on another track of the net, band:row:P or band:row:N on a
+# line over that row's diffusion. Extra track points are {key x row}.
+proc draw_cell {x0 width rows risers extra} {
+    set base 0.0
+    foreach entry $rows {
+        lassign $entry name spec
+        place_columns $name $spec $x0
+        set reach($name) {}
     }
-    foreach pin $pins {
-        lassign $pin net x y rowname
-        set channel [channel_of $rowname]
-        if {![info exists at($net,$channel)]} {error "$cell: no track for $net in channel $channel"}
-        set yt $at($net,$channel)
-        set dir [expr {$y > $yt ? 1 : -1}]
-        if {[string match p* $rowname]} {
-            set y1 $y
-        } else {
-            set y1 [expr {$yt + $dir * 0.45}]
-            vline metal1 $x $y $y1
-            rect metal1 [expr {$x - 0.11}] [expr {$y1 - 0.15}] [expr {$x + 0.11}] [expr {$y1 + 0.15}]
+    foreach {key point name} $extra {lappend reach($name) $key $point}
+    foreach riser $risers {
+        lassign $riser net x
+        foreach landing [lrange $riser 2 end] {
+            lassign [split $landing =] name key
+            if {$key eq ""} {set key $net}
+            if {[info exists reach($name)]} {lappend reach($name) $key $x}
         }
-        via via1 $x $y1
-        # Metal2 stubs are at least 0.75 um long, for the minimum area
-        vline metal2 $x [expr {$dir * max($dir * $y1, $dir * $yt + 0.45)}] $yt
-        set close 0
-        foreach other $xs($net,$channel) {
-            if {abs($other - $x) < 0.42} {set close $other}
-        }
-        if {$close != 0} {
-            rect metal2 $close [expr {$yt - 0.15}] $x [expr {$yt + 0.15}]
-        } else {
-            via via2 $x $yt
-        }
-        lappend xs($net,$channel) $x
-        lappend stubs [list $net $x [expr {min($y1, $yt)}] [expr {max($y1, $yt)}]]
     }
-    # Metal2 stubs of two nets that come too close are reported here, ahead
-    # of DRC, because device moves and track orders are chosen by hand.
-    foreach a $stubs {
-        foreach b $stubs {
-            lassign $a na xa ya1 ya2
-            lassign $b nb xb yb1 yb2
-            if {$na ne $nb && $xa <= $xb && $xb - $xa < 0.41 && $ya1 < $yb2 + 0.51 && $yb1 < $ya2 + 0.51} {
-                puts "stub clash in $cell: $na at x = $xa, $nb at x = $xb"
-            }
-        }
+    foreach entry $rows {
+        lassign $entry name spec tracks bands flip
+        draw_row $name 0.0 $width $base $flip {*}$bands $tracks $reach($name)
+        draw_supplies $name 0.0 $width
+        set base [expr {$base + [set ::row_${name}(h)]}]
     }
     foreach riser $risers {
-        lassign $riser net x channels
-        if {$channels eq ""} {set channels {1 2}}
-        if {[llength $channels] == 2} {vline metal4 $x $at($net,1) $at($net,2)}
-        foreach channel $channels {
-            via via3 $x $at($net,$channel)
-            lappend xs($net,$channel) $x
+        lassign $riser net x
+        set ys {}
+        foreach landing [lrange $riser 2 end] {
+            lassign [split $landing =] name key
+            if {$key eq ""} {set key $net}
+            if {[string match band:* $name]} {
+                lassign [split $name :] - row side
+                lappend ys [band_y $row $side]
+            } else {
+                lappend ys [track_y $name $key]
+            }
         }
+        foreach y $ys {via3_at $x $y $net}
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        rect metal4 [expr {$x - 0.1}] [expr {$low - 0.15}] [expr {$x + 0.1}] [expr {$high + 0.15}] $net
     }
-    foreach key [array names at] {
-        set y $at($key)
-        if {$xs($key) eq ""} {
-            if {$ends($key) eq "-"} continue
-            set xs($key) [list 0.0 $width]
-        }
-        set x1 [tcl::mathfunc::min {*}$xs($key)]
-        set x2 [tcl::mathfunc::max {*}$xs($key)]
-        set x1 [expr {$ends($key) in {left both} ? 0.0 : $x1 - 0.15}]
-        set x2 [expr {$ends($key) in {right both} ? $width : max($x2 + 0.15, $x1 + 0.75)}]
-        rect metal3 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
-        set ::track_x1($cell,$key) $x1
-        pin_label [lindex [split $key ,] 0] metal3 [expr {$x1 + 0.1}] $y
-    }
-
-    foreach name [array names rail] {
-        rect metal1 0 [expr {$rail($name) - 0.2}] $width [expr {$rail($name) + 0.2}]
-    }
-    rect nwell 0 [expr {[lindex $row(p1) 0] - 0.09}] $width [expr {$rail(vdd_top) + 0.6}]
-    rect nwell 0 [expr {$rail(vdd_bottom) - 0.6}] $width [expr {[lindex $row(p2) 0] + 0.09}]
-    foreach {name diff cont} {vdd_top nsubdiff nsubdiffcont vss psubdiff psubdiffcont
-                              vdd_bottom nsubdiff nsubdiffcont} {
-        set y $rail($name)
-        rect $diff 0.25 [expr {$y - 0.25}] 0.75 [expr {$y + 0.25}]
-        rect $cont 0.42 [expr {$y - 0.08}] 0.58 [expr {$y + 0.08}]
-    }
+    return $base
 }
 
-proc draw_cell {cell rows tracks risers} {
-    global pins right width tracked
-    load $cell -force
-    set pins {}
-    set tracked [lmap entry $tracks {join [lrange $entry 0 1] ,}]
-    set right 0.0
-    foreach {name devices} $rows {draw_row $name $devices}
-    set width($cell) [snap [expr {$right + 0.5}]]
-    draw_wiring $cell $tracks $risers $width($cell)
+# two vias of each level from a rail up to a strap on two slots
+proc rail_stack {x y net} {
+    foreach dx {-0.205 0.205} {
+        foreach via {via1 via2 via3} {square $via [expr {$x + $dx}] $y 0.1}
+    }
+    rect metal2 [expr {$x - 0.36}] [expr {$y - 0.15}] [expr {$x + 0.36}] [expr {$y + 0.15}] $net
+    rect metal3 [expr {$x - 0.36}] [expr {$y - 0.15}] [expr {$x + 0.36}] [expr {$y + 0.15}] $net
+}
+
+proc label_tracks {names} {
+    foreach name $names {
+        upvar #0 row_$name row
+        foreach {key u} $row(tracks) {
+            if {![info exists row(span,$key)]} continue
+            pin_label [lindex [split $key :] 0] metal3 [expr {[lindex $row(span,$key) 0] + 0.03}] [track_y $name $key]
+        }
+    }
 }
 
 # -----------------------------------------------------------------------------
 # Slice
 # -----------------------------------------------------------------------------
+# Three rows, from the top: storage, sum and count. The sum row also holds the
+# gate of A and the read buffer; the count row the write-back gate, the
+# inverter of A, the carry and the carry out.
 
-set slice_tracks {
-    fb 1 4 -   b 1 5 -   s 1 6 -   bit 1 7 -   q 1 8 -   bn 1 9 -
-    s 2 2 -   a 2 3 -   an 2 4 -   q 2 6 -
-    cin 2 1 left   cout 2 1 right   cin_b 2 5 left   cout_b 2 5 right
+array set bands {
+    A {0.3 0.3}
+    B {0.6 0.8}
+    C {0.4 0.6}
 }
-foreach {net k} $lines1 {lappend slice_tracks $net 1 $k both}
-foreach {net k} $lines2 {lappend slice_tracks $net 2 $k both}
 
-draw_cell rcm_slice {
-    p1 {
-        {0.15 MPws          pmos 0.3  0.3  s           phase_w_b   b}
-        {0.25 MPwr          pmos 0.15 0.13 b           write_en_b  bit}
-        {0.25 MPrd          pmos 0.15 0.13 bit         read_en_b   q}
-        {0.25 MPrbuf        pmos 0.3  0.5  q           bn          vdd}
-        {0.25 MPfwd         pmos 0.15 1.0  vdd         b           bn}
-        {0.55 MPhold        pmos 0.15 0.13 b           hold_b      fb}
-        {0.25 MPfbk         pmos 0.15 1.0  fb          bn          vdd}
+set slice_a {
+    {{c q}                    {c q}}
+    {{g read_en_b 0.25 0.3}   {g read_en 0.13 0.3}}
+    {-                        -}
+    {{g read_en_b 0.25 0.3}   {g read_en 0.13 0.3}}
+    {{c bit}                  {c bit}}
+    {{g write_en_b 0.5 0.15}  {g write_en 0.13 0.15}}
+    {-                        -}
+    {{g write_en_b 0.5 0.15}  {g write_en 0.13 0.15}}
+    {{c b}                    {c b}}
+    {{g hold_b 0.13 0.15}     {g hold 0.13 0.15}}
+    {{c fb}                   {c fb}}
+    {{g bn 0.5 0.15}          {g bn 0.13 0.15}}
+    {-                        -}
+    {{g bn 0.5 0.15}          {g bn 0.13 0.15}}
+    {{c vdd}                  {c vss}}
+    {{g b 0.5 0.15}           {g b 0.13 0.15}}
+    {-                        -}
+    {{g b 0.5 0.15}           {g b 0.13 0.15}}
+    {{c bn}                   {c bn}}
+}
+
+set slice_b {
+    {{c a}                    {c a}}
+    {{g phase_a_b 0.13 0.15}  {g phase_a 0.13 0.15}}
+    {{c q}                    {c q}}
+    {{g bn 0.25 0.3}          {g bn 0.13 0.3}}
+    {-                        -}
+    {{g bn 0.25 0.3}          {g bn 0.13 0.3}}
+    {{c vdd}                  {c vss}}
+    {{g sleep 0.13 0.6}       {g sleep_b 0.13 0.6}}
+    {-                        -}
+    {{g sleep 0.13 0.6}       {g sleep_b 0.13 0.6}}
+    {{c sum_supply}           {c sum_return}}
+    {{g cin_b 0.13 0.3}       {g cin 0.13 0.3}}
+    {-                        -}
+    {-                        {g a 0.13 0.3}}
+    {-                        -}
+    {{g a 0.13 0.3}           {g a 0.13 0.3}}
+    {{c s}                    {c s}}
+    {{g an 0.13 0.3}          {g an 0.13 0.3}}
+    {-                        -}
+    {-                        {g an 0.13 0.3}}
+    {-                        -}
+    {{g cin 0.13 0.3}         -                        0.48}
+    {{c sum_supply}           -}
+    {.                        {g cin_b 0.13 0.3}       0.39}
+    {.                        {c sum_return}}
+}
+
+set slice_c {
+    {{c an}                   {c an}}
+    {{g a 0.25 0.15}          {g a 0.13 0.15}}
+    {-                        -}
+    {{g a 0.25 0.15}          {g a 0.13 0.15}}
+    {{c vdd}                  {c vss}}
+    {{g a 0.25 0.15}          {g cin 0.13 0.15}}
+    {-                        -}
+    {{g a 0.25 0.15}          {g a 0.13 0.15}}
+    {{c cout_b}               {c cout_b}}
+    {{g cin 0.25 0.15}        .}
+    {-                        .}
+    {{g cin 0.25 0.15}        .}
+    {{c vdd}                  {c vss}}
+    {{g cout_b 0.13 0.15}     {g cout_b 0.13 0.15}}
+    {-                        -}
+    {{g cout_b 0.13 0.15}     {g cout_b 0.13 0.15}}
+    {{c cout}                 {c cout}}
+    {.                        .}
+    {{c b}                    {c b}}
+    {{g phase_w_b 0.13 0.3}   {g phase_w 0.13 0.3}}
+    {-                        -}
+    {{g phase_w_b 0.13 0.3}   {g phase_w 0.13 0.3}}
+    {{c s}                    {c s}}
+}
+
+# Tracks, PMOS side first. a runs between sum_supply and sum_return, b
+# between bit and bn or the two phase_w lines, and phase_a beside a track of
+# short pieces. An earlier order with switching lines beside them gave B an
+# excursion of 12.7% against 6.4% at typ, and phase_a 39 fF against 26 fF.
+set tracks_a {read_en_b write_en_b hold_b bit {q b} bn hold write_en read_en}
+set tracks_b {phase_a_b sleep cin_b {q an} cin sum_supply a sum_return sleep_b {bn s} phase_a}
+set tracks_c {phase_w_b b phase_w an a s {cin cout} {cin_b cout_b}}
+
+# Metal4 slots of a slice: risers on 0, 2 to 4, 6, 7, 12 and 14, the
+# column on 1 and the turned slice's column on 16, the vss strap on 8 and 9,
+# the vdd strap on 10 and 11.
+set slice_width  [snap [expr {2 * 0.205 + 17 * 0.41}]]
+set slice_column 1
+set slice_risers [list \
+    [list q      [slot 0]  A B] \
+    [list cin_b  [slot 2]  B C] \
+    [list bn     [slot 3]  A B] \
+    [list cin    [slot 4]  B C] \
+    [list an     [slot 6]  B C] \
+    [list a      [slot 7]  B C] \
+    [list b      [slot 12] A C] \
+    [list s      [slot 14] B C]]
+
+set slice_extra [list bit [slot $slice_column] A]
+foreach {row nets} {
+    A {read_en_b write_en_b hold_b hold write_en read_en}
+    B {phase_a_b sleep sleep_b phase_a}
+    C {phase_w_b phase_w}
+} {
+    foreach net $nets {lappend slice_extra $net left $row $net right $row}
+}
+lappend slice_extra cin left C cin_b left C cout right C cout_b right C
+
+proc draw_slice {} {
+    global slice_a slice_b slice_c tracks_a tracks_b tracks_c bands
+    global slice_width slice_column slice_risers slice_extra
+    set ::shapes {}
+    load rcm_slice -force
+    set height [draw_cell 0.0 $slice_width [list \
+        [list C $slice_c $tracks_c $bands(C) 0] \
+        [list B $slice_b $tracks_b $bands(B) 1] \
+        [list A $slice_a $tracks_a $bands(A) 0]] $slice_risers $slice_extra]
+    set ::slice_height $height
+
+    # column contact
+    set x [slot $slice_column]
+    set y [track_y A bit]
+    via3_at $x $y bit
+    rect metal4 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}] bit
+
+    # straps
+    set vss_x [expr {([slot 8] + [slot 9]) / 2}]
+    set vdd_x [expr {([slot 10] + [slot 11]) / 2}]
+    set vss_y [expr {$::row_C(h) + $::row_B(h)}]
+    foreach i {8 9} {
+        rect metal4 [expr {[slot $i] - 0.1}] -0.15 [expr {[slot $i] + 0.1}] [expr {$vss_y + 0.15}] vss
     }
-    n1 {
-        {0    MNwsa         nmos 0.3  0.13 s           phase_w     ws}
-        {0.25 MNwsb         nmos 0.3  0.13 ws          phase_w     b}
-        {0.25 MNwrb         nmos 0.15 0.13 b           write_en    wr}
-        {0.25 MNwra         nmos 0.15 0.13 wr          write_en    bit}
-        {0.25 MNrdb         nmos 0.3  0.13 bit         read_en     rd}
-        {0.25 MNrda         nmos 0.3  0.13 rd          read_en     q}
-        {0.25 MNrbufa       nmos 0.3  0.13 q           bn          xrbuf}
-        {0.25 MNrbufb       nmos 0.3  0.13 xrbuf       bn          vss}
-        {0.25 MNfwdb        nmos 0.15 0.13 vss         b           xfwd}
-        {0.25 MNfwda        nmos 0.15 0.13 xfwd        b           bn}
-        {0.55 MNhold        nmos 0.15 0.13 b           hold        fb}
-        {0.25 MNfbka        nmos 0.15 0.13 fb          bn          xfbk}
-        {0.25 MNfbkb        nmos 0.15 0.13 xfbk        bn          vss}
+    rail_stack $vss_x 0 vss
+    rail_stack $vss_x $vss_y vss
+    foreach i {10 11} {
+        rect metal4 [expr {[slot $i] - 0.1}] [expr {$::row_C(h) - 0.15}] [expr {[slot $i] + 0.1}] [expr {$height + 0.15}] vdd
     }
-    n2 {
-        {0    MNa           nmos 0.15 0.13 q           phase_a     a}
-        {0.55 MNana         nmos 0.15 0.13 an          a           xan}
-        {0.25 MNanb         nmos 0.15 0.13 xan         a           vss}
-        {0.25 MNsum2c       nmos 0.3  0.13 vss         cin_b       zs2}
-        {0.25 MNsum2e       nmos 0.3  0.13 zs2         an          ys2}
-        {0.25 MNsum2d       nmos 0.3  0.13 ys2         an          s}
-        {0.25 MNsum1d       nmos 0.3  0.13 s           a           ys1}
-        {0.25 MNsum1e       nmos 0.3  0.13 ys1         a           zs1}
-        {0.25 MNsum1c       nmos 0.3  0.13 zs1         cin         vss}
-        {0.25 MNcarryb      nmos 0.15 0.13 vss         cin         xc}
-        {0.25 MNcarrya      nmos 0.15 0.13 xc          a           cout_b}
-        {0.35 MNcoutb       nmos 0.15 0.13 vss         cout_b      xcout}
-        {0.25 MNcouta       nmos 0.15 0.13 xcout       cout_b      cout}
-    }
-    p2 {
-        {1.1  MPa           pmos 0.15 0.13 q           phase_a_b   a}
-        {0.35 MPan          pmos 0.15 0.5  vdd         a           an}
-        {0.35 MPsum1c       pmos 0.3  0.13 vdd         cin_b       xs1}
-        {0.45 MPsum1d       pmos 0.3  0.13 xs1         a           s}
-        {0.25 MPsum2d       pmos 0.3  0.13 s           an          xs2}
-        {0.25 MPsum2c       pmos 0.3  0.13 xs2         cin         vdd}
-        {0.25 MPcarryb      pmos 0.15 0.5  vdd         cin         cout_b}
-        {0.25 MPcarrya      pmos 0.15 0.5  cout_b      a           vdd}
-        {0.25 MPcouta       pmos 0.15 0.13 vdd         cout_b      xcp}
-        {0.25 MPcoutb       pmos 0.15 0.13 xcp         cout_b      cout}
-    }
-} [lmap {a b c d} $slice_tracks {list $a $b $c $d}] {{q 1.3} {s 7.4} {bit 3.3 1}}
-set slice_bit_x 3.3
+    rail_stack $vdd_x $::row_C(h) vdd
+    rail_stack $vdd_x $height vdd
+
+    label_tracks {A B C}
+    pin_label vdd metal1 0.1 $height
+    pin_label vss metal1 0.1 $vss_y
+    set ::slice_shapes $::shapes
+    check_spacing rcm_slice $::shapes
+}
 
 # -----------------------------------------------------------------------------
 # Driver
 # -----------------------------------------------------------------------------
+# Six rows beside the slices, on their rails and track heights, joined by
+# Metal4 risers. DA, DB and DC face the slices' rows A, B and C above the
+# middle; DC2, DB2 and DA2 those of the turned slices below it.
 
-set driver_tracks {
-    spike 1 4 -   xa 1 5 -   xw 1 6 -
-    spike 2 1 left   read 2 2 left   write_en_b 2 2 -   read_en_b 2 3 -   spike_b 2 3 -
-    write_en 2 4 -   write 2 5 left   xw 2 5 -   read_en 2 6 -   xa 2 6 -
+# spike and sleep inverters, read enables
+set driver_a {
+    {{c spike_b}              {c spike_b}}
+    {{g spike 0.13 0.3}       {g spike 0.13 0.15}}
+    {{c vdd}                  -}
+    {-                        {g spike 0.13 0.15}}
+    {-                        {c vss}}
+    {{g sleep 0.13 0.15}      -                        0.3}
+    {-                        -}
+    {{g sleep 0.13 0.15}      {g sleep 0.13 0.15}}
+    {{c sleep_b}              {c sleep_b}}
+    {.                        .}
+    {{c read_en_b}            {c read_en_b}}
+    {{g read 0.13 0.3}        {g read 0.13 0.15}}
+    {{c vdd}                  -}
+    {-                        {g read 0.13 0.15}}
+    {-                        {c vss}}
+    {{g read_en_b 0.5 0.3}    {g read_en_b 0.13 0.3}}
+    {-                        -}
+    {{g read_en_b 0.5 0.3}    {g read_en_b 0.13 0.3}}
+    {{c read_en}              {c read_en}}
 }
-foreach {net k} $lines1 {lappend driver_tracks $net 1 $k right}
-foreach {net k} $lines2 {lappend driver_tracks $net 2 $k right}
 
-draw_cell rcm_driver {
-    p1 {
-        {1.05 MPxab         pmos 0.45 0.13 xa          phase_w     xa1}
-        {0.25 MPxaa         pmos 0.45 0.13 xa1         spike       vdd}
-        {0.25 MPnorka       pmos 0.6  0.13 vdd         spike       xk1}
-        {0.25 MPnorkb       pmos 0.6  0.13 xk1         phase_w     xk2}
-        {0.25 MPnorkc       pmos 0.6  0.13 xk2         write_en    hold}
-        {0.35 MPhold_b      pmos 0.6  0.5  vdd         hold        hold_b}
-        {0.55 MPphase_w_b   pmos 0.8  0.13 phase_w_b   xw          vdd}
-        {0.25 MPphase_w     pmos 0.8  0.25 vdd         phase_w_b   phase_w}
-    }
-    n1 {
-        {0    MNxab1        nmos 0.15 0.13 xa          phase_w     yxab}
-        {0.25 MNxab2        nmos 0.15 0.13 yxab        phase_w     vss}
-        {0.25 MNxaa2        nmos 0.3  0.13 vss         spike       yxaa}
-        {0.25 MNxaa1        nmos 0.3  0.13 yxaa        spike       xa}
-        {0.6  MNka1         nmos 0.3  0.13 hold        spike       yka}
-        {0.25 MNka2         nmos 0.3  0.13 yka         spike       vss}
-        {0.55 MNkb2         nmos 0.15 0.13 vss         phase_w     ykb}
-        {0.25 MNkb1         nmos 0.15 0.13 ykb         phase_w     hold}
-        {1.0  MNkc1         nmos 0.15 0.13 hold        write_en    ykc}
-        {0.25 MNkc2         nmos 0.15 0.13 ykc         write_en    vss}
-        {0.25 MNhold_bb     nmos 0.4  0.13 vss         hold        xhold_b}
-        {0.25 MNhold_ba     nmos 0.4  0.13 xhold_b     hold        hold_b}
-        {0.55 MNphase_w_ba  nmos 0.5  0.13 phase_w_b   xw          xphase_w_b}
-        {0.25 MNphase_w_bb  nmos 0.5  0.13 xphase_w_b  xw          vss}
-        {0.25 MNphase_wb    nmos 0.6  0.13 vss         phase_w_b   xphase_w}
-        {0.25 MNphase_wa    nmos 0.6  0.13 xphase_w    phase_w_b   phase_w}
-    }
-    n2 {
-        {0    MNread_en_bb  nmos 0.15 0.13 vss         read        xread_en_b}
-        {0.25 MNread_en_ba  nmos 0.15 0.13 xread_en_b  read        read_en_b}
-        {0.35 MNread_enb    nmos 0.3  0.13 vss         read_en_b   xread_en}
-        {0.25 MNread_ena    nmos 0.3  0.13 xread_en    read_en_b   read_en}
-        {0.35 MNwrite_en_bb nmos 0.15 0.13 vss         write       xwrite_en_b}
-        {0.25 MNwrite_en_ba nmos 0.15 0.13 xwrite_en_b write       write_en_b}
-        {0.6  MNwrite_enb   nmos 0.3  0.13 vss         write_en_b  xwrite_en}
-        {0.25 MNwrite_ena   nmos 0.3  0.13 xwrite_en   write_en_b  write_en}
-        {0.35 MNspikeb      nmos 0.15 0.13 vss         spike       xspike}
-        {0.25 MNspikea      nmos 0.15 0.13 xspike      spike       spike_b}
-        {0.35 MNxwa         nmos 0.3  0.13 vss         spike_b     xw}
-        {0.25 MNxwb         nmos 0.3  0.13 xw          phase_a     vss}
-        {0.25 MNphase_a_bb  nmos 0.5  0.13 vss         xa          xphase_a_b}
-        {0.25 MNphase_a_ba  nmos 0.5  0.13 xphase_a_b  xa          phase_a_b}
-        {0.35 MNphase_ab    nmos 0.6  0.13 vss         phase_a_b   xphase_a}
-        {0.25 MNphase_aa    nmos 0.6  0.13 xphase_a    phase_a_b   phase_a}
-    }
-    p2 {
-        {0.95 MPread_en_b   pmos 0.3  0.13 vdd         read        read_en_b}
-        {0.55 MPread_en     pmos 0.3  1.0  read_en     read_en_b   vdd}
-        {0.6  MPwrite_en_b  pmos 0.3  0.13 vdd         write       write_en_b}
-        {0.55 MPwrite_en    pmos 0.3  1.0  write_en    write_en_b  vdd}
-        {0.55 MPspike       pmos 0.3  0.13 spike_b     spike       vdd}
-        {0.35 MPxwa         pmos 0.45 0.13 vdd         spike_b     xw1}
-        {0.25 MPxwb         pmos 0.45 0.13 xw1         phase_a     xw}
-        {0.35 MPphase_a_b   pmos 0.6  0.25 vdd         xa          phase_a_b}
-        {0.35 MPphase_a     pmos 1.0  0.13 vdd         phase_a_b   phase_a}
-    }
-} [lmap {a b c d} $driver_tracks {list $a $b $c $d}] {
-    {spike 7.6} {xa 15.0} {xw 14.0} {read_en_b 2.6} {read_en 4.2} {write_en_b 6.9} {write_en 8.6}
+# the saturate latch's gates, write enables
+set driver_a2 {
+    {{c saturate_on}          {c saturate_on}}
+    {{g sleep 0.13 0.15}      -}
+    {{c saturate_d}           -}
+    {{g sleep_b 0.13 0.15}    {g sleep_b 0.13 0.15}}
+    {{c saturate}             {c saturate_d}}
+    {.                        {g sleep 0.13 0.15}}
+    {.                        {c saturate}}
+    {.                        .}
+    {{c write_en_b}           {c write_en_b}}
+    {{g write 0.13 0.3}       {g write 0.13 0.15}}
+    {{c vdd}                  -}
+    {-                        {g write 0.13 0.15}}
+    {-                        {c vss}}
+    {{g write_en_b 0.5 0.3}   {g write_en_b 0.13 0.3}}
+    {-                        -}
+    {{g write_en_b 0.5 0.3}   {g write_en_b 0.13 0.3}}
+    {{c write_en}             {c write_en}}
+}
+
+# xa, phase_a_b and phase_a, whose 1 um PMOS is two fingers
+set driver_b {
+    {{c vdd}                  {c vss}}
+    {{g spike 0.13 0.45}      {g spike 0.13 0.3}}
+    {-                        -}
+    {{g phase_w 0.13 0.45}    {g spike 0.13 0.3}}
+    {{c xa}                   {c xa}}
+    {.                        {g phase_w 0.13 0.15}}
+    {.                        -}
+    {.                        {g phase_w 0.13 0.15}}
+    {{c vdd}                  {c vss}}
+    {{g xa 0.13 0.6}          {g xa 0.13 0.5}}
+    {-                        -}
+    {{g xa 0.13 0.6}          {g xa 0.13 0.5}}
+    {{c phase_a_b}            {c phase_a_b}}
+    {.                        .}
+    {{c phase_a}              {c phase_a}}
+    {{g phase_a_b 0.13 0.5}   {g phase_a_b 0.13 0.6}}
+    {{c vdd}                  -}
+    {{g phase_a_b 0.13 0.5}   {g phase_a_b 0.13 0.6}}
+    {{c phase_a}              {c vss}}
+}
+
+# the saturate latch's inverters, phase_w_b and phase_w
+set driver_b2 {
+    {{c saturate_off}         {c saturate_off}}
+    {{g saturate_d 0.13 0.15} {g saturate_d 0.13 0.15}}
+    {-                        -}
+    {{g saturate_d 0.13 0.15} {g saturate_d 0.13 0.15}}
+    {{c vdd}                  {c vss}}
+    {{g saturate_off 0.13 0.15} {g saturate_off 0.13 0.15}}
+    {-                        -}
+    {{g saturate_off 0.13 0.15} {g saturate_off 0.13 0.15}}
+    {{c saturate_on}          {c saturate_on}}
+    {.                        .}
+    {{c phase_w_b}            {c phase_w_b}}
+    {{g xw 0.13 0.8}          {g xw 0.13 0.5}}
+    {{c vdd}                  -}
+    {-                        {g xw 0.13 0.5}}
+    {-                        {c vss}}
+    {{g phase_w_b 0.13 0.8}   {g phase_w_b 0.13 0.6}}
+    {-                        -}
+    {{g phase_w_b 0.13 0.8}   {g phase_w_b 0.13 0.6}}
+    {{c phase_w}              {c phase_w}}
+}
+
+# hold and hold_b
+set driver_c {
+    {{c vdd}                  {c hold}}
+    {{g spike 0.13 0.6}       {g spike 0.13 0.3}}
+    {-                        -}
+    {{g phase_w 0.13 0.6}     {g spike 0.13 0.3}}
+    {-                        {c vss}}
+    {-                        {g phase_w 0.13 0.15}}
+    {-                        -}
+    {{g write_en 0.13 0.6}    {g phase_w 0.13 0.15}}
+    {{c hold}                 {c hold}}
+    {.                        {g write_en 0.13 0.15}}
+    {.                        -}
+    {.                        {g write_en 0.13 0.15}}
+    {.                        {c vss}}
+    {{c vdd}                  -}
+    {{g hold 0.25 0.6}        {g hold 0.13 0.4}}
+    {-                        -}
+    {{g hold 0.25 0.6}        {g hold 0.13 0.4}}
+    {{c hold_b}               {c hold_b}}
+}
+
+# xw
+set driver_c2 {
+    {{c vdd}                  {c vss}}
+    {{g spike_b 0.13 0.45}    {g spike_b 0.13 0.3}}
+    {{c xw1}                  {c xw}}
+    {{g saturate_on 0.13 0.45} {g phase_a 0.13 0.3}}
+    {{c xw2}                  {c vss}}
+    {{g phase_a 0.13 0.45}    -}
+    {{c xw}                   {g carry7 0.13 0.3}      0.48}
+    {.                        -}
+    {.                        {g saturate_on 0.13 0.3}}
+    {{c xw1}                  {c xw}}
+    {{g carry7 0.13 0.45}     .}
+    {{c xw2}                  .}
+}
+
+# Tracks, PMOS side first. Lines that run on into the slices keep the
+# slices' heights. vdd:tie and vss:tie carry slice 0's carry in; row 7 of
+# DC2 stays clear at the slice's edge for slice 7's unused cout_b.
+set tracks_da  {read_en_b {sleep_b write_en_b} hold_b spike_b {spike read} sleep hold write_en read_en}
+set tracks_da2 {{sleep read_en_b} {sleep_b write_en_b} hold_b saturate {saturate_on write} saturate_d hold write_en read_en}
+set tracks_db  {phase_a_b sleep phase_w {} spike xa {} {} sleep_b {} phase_a}
+set tracks_db2 {phase_a_b sleep saturate_off saturate_d saturate_on phase_w_b xw phase_w sleep_b {} phase_a}
+set tracks_dc  {phase_w_b write_en phase_w:line {} phase_w hold {spike vdd:tie} {hold_b vss:tie}}
+set tracks_dc2 {{xw1 phase_w_b} saturate_on phase_w phase_a xw xw2 carry7 spike_b}
+
+set driver_width [snap [expr {17 * 0.41}]]
+set driver_risers [list \
+    [list hold_b      [slot 0]  DA2 DC DA] \
+    [list spike_b     [slot 1]  DC2 DA] \
+    [list saturate    [slot 1]  band:DA2:N DA2] \
+    [list spike       [slot 2]  DC DB DA band:DA:N] \
+    [list saturate_on [slot 2]  DA2 DB2 DC2] \
+    [list phase_w     [slot 3]  DB2 DC2 DC DC=phase_w:line DB] \
+    [list sleep       [slot 4]  DA2 DB2 DB DA] \
+    [list sleep_b     [slot 5]  DA2 DB2 DB DA] \
+    [list saturate_d  [slot 6]  DA2 DB2] \
+    [list xw          [slot 7]  DB2 DC2] \
+    [list write       [slot 7]  band:DA2:P DA2] \
+    [list read        [slot 8]  DA band:DA:P] \
+    [list phase_a     [slot 9]  DB2 DC2 DB] \
+    [list phase_a_b   [slot 10] DB2 DB] \
+    [list phase_w_b   [slot 11] DB2 DC2 DC] \
+    [list read_en_b   [slot 12] DA2 DA] \
+    [list read_en     [slot 13] DA2 DA] \
+    [list write_en_b  [slot 14] DA2 DA] \
+    [list write_en    [slot 15] DA2 DC DA] \
+    [list hold        [slot 16] DA2 DC DA]]
+
+set tie_x {6.0 6.4}
+set driver_extra [list vdd:tie [lindex $tie_x 0] DC vss:tie [lindex $tie_x 1] DC]
+foreach row {DA DA2} {
+    foreach net {read_en_b write_en_b hold_b hold write_en read_en} {lappend driver_extra $net right $row}
+}
+foreach row {DB DB2} {
+    foreach net {phase_a_b phase_a sleep_b} {lappend driver_extra $net right $row}
+    lappend driver_extra sleep left $row sleep right $row
+}
+lappend driver_extra phase_w_b right DC phase_w:line right DC vdd:tie right DC vss:tie right DC
+lappend driver_extra phase_w_b right DC2 phase_w right DC2 carry7 right DC2
+
+proc draw_driver {} {
+    global bands driver_width driver_risers driver_extra tie_x
+    foreach name {a a2 b b2 c c2} {global driver_$name tracks_d$name}
+    set ::shapes {}
+    load rcm_driver -force
+    set ::driver_height [draw_cell 0.3 $driver_width [list \
+        [list DA2 $driver_a2 $tracks_da2 $bands(A) 1] \
+        [list DB2 $driver_b2 $tracks_db2 $bands(B) 0] \
+        [list DC2 $driver_c2 $tracks_dc2 $bands(C) 1] \
+        [list DC  $driver_c  $tracks_dc  $bands(C) 0] \
+        [list DB  $driver_b  $tracks_db  $bands(B) 1] \
+        [list DA  $driver_a  $tracks_da  $bands(A) 0]] $driver_risers $driver_extra]
+
+    # first carry in: cin to vdd, cin_b to vss
+    upvar #0 row_DC row
+    lassign $tie_x vdd_x vss_x
+    set y [track_y DC vdd:tie]
+    stack $vdd_x $y vdd
+    rect metal1 [expr {$vdd_x - 0.105}] $y [expr {$vdd_x + 0.105}] [expr {$row(base) + $row(h)}] vdd
+    set y [track_y DC vss:tie]
+    stack $vss_x $y vss
+    rect metal1 [expr {$vss_x - 0.105}] $y [expr {$vss_x + 0.105}] $row(base) vss
+
+    label_tracks {DA2 DB2 DC2 DC DB DA}
+    set ::driver_shapes $::shapes
+    check_spacing rcm_driver $::shapes
 }
 
 # -----------------------------------------------------------------------------
-# Top cell: driver, tie-off gap, eight slices at one pitch
+# Top cell
 # -----------------------------------------------------------------------------
+# The driver stands at the left. Slices 0 to 3 run right above the middle
+# vss rail, and 4 to 7 run back below it, turned by 180 degrees, so the
+# carry turns at the right end and slice 7 meets the driver.
 
-load rcm -force
-box values 0 0 0 0
-getcell rcm_driver child 0 0 parent 0 0
-identify xdriver
-set gap_x $width(rcm_driver)
-set gap 1.7
-for {set i 0} {$i < 8} {incr i} {
-    set x0($i) [snap [expr {$gap_x + $gap + $i * $width(rcm_slice)}]]
+set margin    0.39
+set end_width 0.6
+set shared_nets {
+    vdd vss phase_w phase_w_b phase_a phase_a_b hold hold_b read_en read_en_b
+    write_en write_en_b sleep sleep_b spike read write saturate
+}
+
+# an instance's shapes in the top cell's places and net names
+proc instance_shapes {list x y turned instance ports} {
+    array set port $ports
+    set out {}
+    foreach shape $list {
+        lassign $shape layer net x1 y1 x2 y2
+        if {[info exists port($net)]} {
+            set net $port($net)
+        } elseif {$net ni $::shared_nets} {
+            set net ${instance}_$net
+        }
+        if {$turned} {
+            lappend out [list $layer $net [expr {$x - $x2}] [expr {$y - $y2}] [expr {$x - $x1}] [expr {$y - $y1}]]
+        } else {
+            lappend out [list $layer $net [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+        }
+    }
+    return $out
+}
+
+proc slice_ports {k} {
+    set ports [list bit bit$k cout carry$k cout_b carry${k}_b]
+    if {$k == 0} {
+        lappend ports cin vdd cin_b vss
+    } else {
+        lappend ports cin carry[expr {$k - 1}] cin_b carry[expr {$k - 1}]_b
+    }
+    return $ports
+}
+
+proc draw_top {} {
+    global slice_width slice_height driver_width margin end_width slice_column
+    set ::shapes {}
+    load rcm -force
+    set x_end  [expr {$driver_width + 4 * $slice_width}]
+    set width  [expr {$x_end + $end_width}]
+    set height [expr {2 * $slice_height + 2 * $margin}]
+    set middle [expr {$margin + $slice_height}]
+    set ::block [list $width $height]
+
+    # instances
+    box values 0 0 0 0
+    getcell rcm_driver child 0 0 parent 0 [fmt $margin]
+    identify xdriver
+    set flat [instance_shapes $::driver_shapes 0 $margin 0 xdriver {carry7 carry7}]
+    for {set j 0} {$j < 4} {incr j} {
+        set x [expr {$driver_width + $j * $slice_width}]
+        set ::slice_x($j) $x
+        select clear
+        getcell rcm_slice child 0 0 parent [fmt $x] [fmt $middle]
+        identify xslice$j
+        lappend flat {*}[instance_shapes $::slice_shapes $x $middle 0 xslice$j [slice_ports $j]]
+        set k [expr {7 - $j}]
+        set x [expr {$x + $slice_width}]
+        select clear
+        getcell rcm_slice 180 child 0 0 parent [fmt $x] [fmt $middle]
+        identify xslice$k
+        lappend flat {*}[instance_shapes $::slice_shapes $x $middle 1 xslice$k [slice_ports $k]]
+    }
     select clear
-    getcell rcm_slice child 0 0 parent [format %.3f $x0($i)] 0
-    identify xslice$i
-}
-select clear
-set right_edge [expr {$x0(7) + $width(rcm_slice)}]
 
-# lines, rails and wells through the gap
-set x1 $gap_x
-set x2 [expr {$gap_x + $gap}]
-foreach {net k} $lines1 {rect metal3 $x1 [expr {[track_y 1 $k] - 0.1}] $x2 [expr {[track_y 1 $k] + 0.1}]}
-foreach {net k} $lines2 {rect metal3 $x1 [expr {[track_y 2 $k] - 0.1}] $x2 [expr {[track_y 2 $k] + 0.1}]}
-foreach name [array names rail] {
-    rect metal1 $x1 [expr {$rail($name) - 0.2}] $x2 [expr {$rail($name) + 0.2}]
-}
-rect nwell $x1 [expr {[lindex $row(p1) 0] - 0.09}] $x2 [expr {$rail(vdd_top) + 0.6}]
-rect nwell $x1 [expr {$rail(vdd_bottom) - 0.6}] $x2 [expr {[lindex $row(p2) 0] + 0.09}]
-
-# both vdd rails joined on Metal2
-set xs [expr {$gap_x + 0.3}]
-vline metal2 $xs $rail(vdd_top) $rail(vdd_bottom)
-via via1 $xs $rail(vdd_top)
-via via1 $xs $rail(vdd_bottom)
-
-# first carry in tied off: cin to vdd, cin_b to vss
-foreach {net x supply dir} [list cin [expr {$gap_x + 0.85}] vdd_bottom -1 \
-                             cin_b [expr {$gap_x + 1.35}] vss 1] {
-    set y [track_of $slice_tracks $net 2]
-    hline metal3 $y $x [expr {$x2 + 0.1}]
-    via via2 $x $y
-    vline metal2 $x $y [expr {$y + $dir * 0.45}]
-    via via1 $x [expr {$y + $dir * 0.45}]
-    rect metal1 [expr {$x - 0.13}] [expr {$y + $dir * 0.3}] [expr {$x + 0.13}] $rail($supply)
-}
-
-# column lines on Metal4
-set top_bit [track_of $slice_tracks bit 1]
-set bottom [expr {$rail(vdd_bottom) - 0.2}]
-for {set i 0} {$i < 8} {incr i} {
-    set xc [expr {$x0($i) + $slice_bit_x}]
-    vline metal4 $xc $bottom $top_bit
-    pin_label bit$i metal4 $xc $bottom 1
-}
-
-# ports
-pin_label vdd metal1 [expr {$gap_x + 0.8}] $rail(vdd_top) 1
-pin_label vss metal1 [expr {$gap_x + 0.8}] $rail(vss) 1
-foreach net {read write spike} {
-    set y [track_of $driver_tracks $net 2]
-    rect metal3 0 [expr {$y - 0.1}] 0.4 [expr {$y + 0.1}]
-    pin_label $net metal3 0.2 $y 1
-}
-
-# inner nets that benches probe, on a Metal3 patch in the top cell
-# Magic refuses a slash in a label, and x1_n is what the extracted netlist
-# calls the schematic's x1/n.
-proc inner_label {name x y} {
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.1}] [expr {$x + 0.2}] [expr {$y + 0.1}]
-    pin_label $name metal3 $x $y
-}
-foreach {net channel} {phase_w 1 hold 1 phase_a 2} {
-    inner_label $net [expr {$gap_x + 0.5}] [track_of $slice_tracks $net $channel]
-}
-foreach {net channel} {xw 1 xa 1} {
-    inner_label xdriver_$net [expr {$track_x1(rcm_driver,$net,$channel) + 0.4}] \
-        [track_of $driver_tracks $net $channel]
-}
-for {set i 0} {$i < 8} {incr i} {
-    foreach {net channel} {fb 1 b 1 bn 1 q 1 a 2} {
-        inner_label xslice${i}_$net [expr {$x0($i) + $track_x1(rcm_slice,$net,$channel) + 0.4}] \
-            [track_of $slice_tracks $net $channel]
+    # end cap
+    foreach name {DA2 DB2 DC2 DC DB DA} {
+        set base [set ::row_${name}(base)]
+        set ::row_${name}(base) [expr {$base + $margin}]
+        draw_supplies $name $x_end $width 0
+        set ::row_${name}(base) $base
     }
+    foreach name {DB DB2} {
+        set y [expr {$margin + [track_y $name sleep]}]
+        rect metal3 $x_end [expr {$y - 0.1}] $width [expr {$y + 0.1}] sleep
+    }
+
+    # The halves' vdd rails meet only here: slice straps end at the middle
+    # vss rail, and the driver's Metal4 is all risers.
+    set x [expr {$x_end + $end_width / 2}]
+    rect metal4 [expr {$x - 0.1}] [expr {$margin - 0.15}] [expr {$x + 0.1}] [expr {$height - $margin + 0.15}] vdd
+    foreach name {DA2 DB2 DC DA} {
+        upvar #0 row_$name row
+        set y [expr {$margin + $row(base) + ($row(flip) ? 0 : $row(h))}]
+        foreach via {via1 via2 via3} {square $via $x $y 0.1}
+        rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}] vdd
+        rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}] vdd
+    }
+
+    # row lines over the storage rows' diffusion
+    foreach {net name side} {read DA P spike DA N write DA2 P saturate DA2 N} {
+        set y [expr {$margin + [band_y $name $side]}]
+        rect metal3 0 [expr {$y - 0.1}] $width [expr {$y + 0.1}] $net
+        set ::line_y($net) $y
+    }
+
+    # Carry from slice 3 down to slice 4. Slot 17 is free in slice 3 and
+    # meets the turned slice's slot 0, whose riser stays in rows A and B;
+    # slot 15 continues the turned slice's cin_b riser, the same net.
+    foreach {net i} {cout 17 cout_b 15} {
+        set x [expr {$::slice_x(3) + [slot $i]}]
+        set y1 [expr {$middle + [track_y C $net]}]
+        set y2 [expr {$middle - [track_y C $net]}]
+        set carry [string map {cout carry3} $net]
+        via3_at $x $y1 $carry
+        via3_at $x $y2 $carry
+        rect metal4 [expr {$x - 0.1}] [expr {$y2 - 0.15}] [expr {$x + 0.1}] [expr {$y1 + 0.15}] $carry
+    }
+
+    # columns
+    for {set k 0} {$k < 8} {incr k} {
+        if {$k < 4} {
+            set x [expr {$::slice_x($k) + [slot $slice_column]}]
+        } else {
+            set x [expr {$::slice_x([expr {7 - $k}]) + $slice_width - [slot $slice_column]}]
+        }
+        rect metal4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $height bit$k
+        set ::column_x($k) $x
+    }
+
+    # vss shield over the sum and count rows, which hold every A
+    set top [expr {$middle + $::row_C(h) + $::row_B(h)}]
+    set bottom [expr {$middle - $::row_C(h) - $::row_B(h)}]
+    rect metal5 $::slice_x(0) [expr {$bottom - 0.2}] $x_end [expr {$top + 0.2}] vss
+    for {set j 0} {$j < 4} {incr j} {
+        foreach i {8 9} {
+            foreach y [list $bottom $middle $top] {square via4 [expr {$::slice_x($j) + [slot $i]}] $y 0.1}
+        }
+    }
+
+    set ::flat_shapes [concat $flat $::shapes]
+}
+
+# A patch of metal in the top cell, labelled with a net of a subcell, so that
+# the extracted netlist keeps the name a bench probes.
+proc inner_label {text layer x y} {
+    if {$layer eq "metal1"} {
+        rect metal1 [expr {$x - 0.105}] [expr {$y - 0.2}] [expr {$x + 0.105}] [expr {$y + 0.2}]
+    } else {
+        rect $layer [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+    }
+    pin_label $text $layer $x $y
+}
+
+proc span_middle {name key} {
+    upvar #0 row_$name row
+    lassign $row(span,$key) low high
+    return [expr {($low + $high) / 2}]
+}
+
+proc draw_labels {} {
+    global margin slice_width slice_height
+    lassign $::block width height
+    set middle [expr {$margin + $slice_height}]
+
+    # Ports, in the schematic's order. Signoff takes a port only from a shape
+    # of the top cell, so rails and the sleep track get a patch here.
+    set y [expr {$height - $margin}]
+    rect metal1 0 [expr {$y - 0.25}] 0.6 [expr {$y + 0.25}]
+    pin_label vdd metal1 0.1 $y 1
+    set y [expr {$middle + $::row_C(h) + $::row_B(h)}]
+    rect metal1 0 [expr {$y - 0.25}] 0.6 [expr {$y + 0.25}]
+    pin_label vss metal1 0.1 $y 1
+    pin_label spike metal3 0.1 $::line_y(spike) 1
+    set y [expr {$margin + [track_y DB sleep]}]
+    rect metal3 0 [expr {$y - 0.1}] 0.6 [expr {$y + 0.1}]
+    pin_label sleep metal3 0.1 $y 1
+    pin_label saturate metal3 0.1 $::line_y(saturate) 1
+    pin_label read metal3 0.1 $::line_y(read) 1
+    pin_label write metal3 0.1 $::line_y(write) 1
+    for {set k 0} {$k < 8} {incr k} {
+        pin_label bit$k metal4 $::column_x($k) [expr {$height - 0.1}] 1
+    }
+
+    # nets that benches probe or start
+    foreach {net name} {b A bn A q A a C} {
+        set point($net) [list [span_middle $name $net] [track_y $name $net]]
+    }
+    upvar #0 row_A row
+    for {set j 0} {$j < $row(n)} {incr j} {
+        if {$row(P,$j) eq "c fb"} {set point(fb) [list $row(x,$j) [track_y A bn]]}
+    }
+    for {set k 0} {$k < 8} {incr k} {
+        set j [expr {$k < 4 ? $k : 7 - $k}]
+        foreach net {b bn q a fb} {
+            lassign $point($net) x y
+            if {$k < 4} {
+                set x [expr {$::slice_x($j) + $x}]
+                set y [expr {$middle + $y}]
+            } else {
+                set x [expr {$::slice_x($j) + $slice_width - $x}]
+                set y [expr {$middle - $y}]
+            }
+            inner_label xslice${k}_$net [expr {$net eq "fb" ? "metal1" : "metal3"}] $x $y
+        }
+    }
+    foreach {net name key} {
+        phase_a    DB  phase_a
+        phase_a_b  DB  phase_a_b
+        phase_w    DC  phase_w:line
+        xdriver_xw DC2 xw
+        xdriver_xa DB  xa
+    } {
+        inner_label $net metal3 [span_middle $name $key] [expr {$margin + [track_y $name $key]}]
+    }
+    inner_label hold metal3 [expr {$::slice_x(0) + 1.0}] [expr {$middle + [track_y A hold]}]
 }
 
 # -----------------------------------------------------------------------------
 # Output
 # -----------------------------------------------------------------------------
 
+draw_slice
+draw_driver
+draw_top
+draw_labels
+check_spacing rcm $::flat_shapes
+
 file mkdir [file dirname $output]
 select top cell
-puts [format "area %.0f um2, slice %.2f um, driver %.2f um" \
-    [expr {$right_edge * ($rail(vdd_top) - $rail(vdd_bottom) + 1.2)}] $width(rcm_slice) $width(rcm_driver)]
+lassign $::block width height
+puts [format "area %.1f um2, %.2f by %.2f um, slice %.2f by %.2f um" \
+    [expr {$width * $height}] $width $height $slice_width $slice_height]
 gds write $output
 quit -noprompt

@@ -7,13 +7,14 @@ module rates_tb;
 
   real       iph;
   reg        gr, power_down, read, write;
+  reg        saturate = 1'b0;
   wire [7:0] column;
   wire       spike;
   real       supply_current;
 
   toktally_model pixel (
     .iph(iph), .gr(gr), .power_down(power_down), .read(read), .write(write),
-    .column(column), .spike(spike), .supply_current(supply_current)
+    .saturate(saturate), .column(column), .spike(spike), .supply_current(supply_current)
   );
 
   // Each current starts from reset with gr low. The first spike ends a

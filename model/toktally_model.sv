@@ -9,6 +9,7 @@ module toktally_model (
   input  wire       power_down,
   input  wire       read,
   input  wire       write,
+  input  wire       saturate,
   inout  wire [7:0] column,
   output reg        spike,
   output real       supply_current
@@ -202,9 +203,18 @@ module toktally_model (
   // B takes A + 1 while the spike is high. The B cells are static, so the
   // count is kept through power-down for as long as vdd is.
   reg [7:0] count;
+  reg       saturating;
   initial count = 8'hxx;
 
-  always @(posedge spike) count = count + 8'd1;
+  // The driver takes saturate only while hold is high, that is with gr low
+  // and no spike in flight, so a window keeps the level it found at gr
+  // rising and a spike that outlives gr keeps it too.
+  always @(saturate, gr, deciding)
+    if (!gr && !deciding) saturating = saturate;
+
+  always @(posedge spike)
+    if (!(saturating && count == 8'hff)) count = count + 8'd1;
+
   always @(write, column) if (write) count = column;
 
   assign column = read ? count : 8'bz;

@@ -15,10 +15,12 @@ module toktally_sequencer #(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       frame_request,
+  input  logic       saturate_request,
   output logic       power_down,
   output logic       gr,
   output logic       read,
   output logic       write,
+  output logic       saturate,
   output logic       column_drive,
   output logic [7:0] column_word,
   input  logic [7:0] column_in,
@@ -81,7 +83,9 @@ module toktally_sequencer #(
     DRIVERS_OFF,
     INTEGRATE,
     GUARD,
-    READOUT
+    READOUT,
+    READ_OFF,
+    DRIVERS_ON
   } phase_t;
 
   phase_t                phase, next_phase;
@@ -96,6 +100,8 @@ module toktally_sequencer #(
       DRIVERS_OFF: return INTEGRATE;
       INTEGRATE:   return GUARD;
       GUARD:       return READOUT;
+      READOUT:     return READ_OFF;
+      READ_OFF:    return DRIVERS_ON;
       default:     return IDLE;
     endcase
   endfunction
@@ -136,25 +142,39 @@ module toktally_sequencer #(
   // ---------------------------------------------------------------------------
   // Every control is a flop set from the next phase, because a glitch on gr
   // or write would integrate or write the count.
+  //
+  // The columns carry word 0 from reset and through power-down, because a
+  // stored one would charge a floating column to mid-rail. The drivers come
+  // on one cycle after read falls and one cycle before power_down rises, to
+  // avoid meeting an open read gate and to cover the whole power-down.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       power_down   <= 1'b1;
       gr           <= 1'b0;
       read         <= 1'b0;
       write        <= 1'b0;
-      column_drive <= 1'b0;
+      column_drive <= 1'b1;
       busy         <= 1'b0;
     end else begin
       power_down   <= next_phase == IDLE;
       gr           <= next_phase == INTEGRATE;
       read         <= next_phase == READOUT;
       write        <= next_phase == CLEAR_PULSE;
-      column_drive <= next_phase == CLEAR_SETUP || next_phase == CLEAR_PULSE
-                   || next_phase == CLEAR_HOLD;
+      column_drive <= next_phase == IDLE || next_phase == WAKE
+                   || next_phase == CLEAR_SETUP || next_phase == CLEAR_PULSE
+                   || next_phase == CLEAR_HOLD || next_phase == DRIVERS_ON;
       busy         <= next_phase != IDLE;
     end
 
   assign column_word = 8'h00;
+
+  // saturate for the frame
+  // It is taken with the request, in power-down and well past the guard,
+  // because an edge near gr falling could cut or start the write of a spike
+  // still in flight.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)                            saturate <= 1'b0;
+    else if (phase == IDLE && frame_request) saturate <= saturate_request;
 
   // ---------------------------------------------------------------------------
   // Count capture

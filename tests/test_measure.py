@@ -48,6 +48,11 @@ class Count(unittest.TestCase):
     def test_short_count_is_a_miscount(self):
         self.assertEqual(self.figures["short_miscount"], 1)
 
+    def test_saturating_count_stops_at_255(self):
+        # 252 and six spikes read as 2; saturating, 255 is expected instead
+        self.assertEqual(self.figures["saturated_expect"], 255)
+        self.assertEqual(self.figures["saturated_miscount"], 253)
+
     def test_width(self):
         self.assertAlmostEqual(self.figures["narrowest_ns"], 10.1, delta=0.05)
 
@@ -106,6 +111,36 @@ class Missing(unittest.TestCase):
 
     def test_missing_column_fails(self):
         _, errors = run_case("missing_case")
+        self.assertNotEqual(errors, [])
+
+
+class Larger(unittest.TestCase):
+
+    def test_either_order(self):
+        figures, errors = run_case("larger_case")
+        self.assertEqual(errors, [])
+        self.assertEqual(figures["second_larger"], 65.9)
+        self.assertEqual(figures["first_larger"], 65.9)
+        self.assertEqual(figures["both_negative"], -3)
+
+    def test_missing_figure_fails(self):
+        _, errors = run_case("larger_missing_case")
+        self.assertNotEqual(errors, [])
+
+
+class Periods(unittest.TestCase):
+
+    def test_known_trains(self):
+        figures, errors = run_case("periods_case")
+        self.assertEqual(errors, [])
+        self.assertAlmostEqual(figures["a_first_ns"], 40.0, delta=0.2)
+        # 190 against 200 ns, and 210 against 200 ns: 5% either way
+        self.assertAlmostEqual(figures["a_error_pct"], 5.0, delta=0.1)
+        self.assertAlmostEqual(figures["b_error_pct"], 5.0, delta=0.1)
+        self.assertAlmostEqual(figures["b_second_ns"], 210.0, delta=0.2)
+
+    def test_too_few_pulses_fails(self):
+        _, errors = run_case("periods_short_case")
         self.assertNotEqual(errors, [])
 
 

@@ -345,7 +345,7 @@ C {devices/capa.sym} 1300 1960 0 0 {name=C3 m=1 value=1.5f}
 T {wire estimate} 1320 1940 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1300 1930 0 1 {name=l213 lab=run_b}
 C {devices/lab_pin.sym} 1300 1990 0 1 {name=l214 lab=vss}
-T {hold: node at reset while gr and run are low} 0 2100 0 0 0.3 0.3 {}
+T {hold_now: gr and run both low} 0 2100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MP26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {min L, on in power-down} 40 2140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 2170 0 1 {name=lh1a lab=vdd}
@@ -356,11 +356,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 2320 0 0 {name=MP27 l=0.13u w=0.3u ng=1 m=1 mod
 T {min L, series with MP26} 40 2260 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 2290 0 1 {name=lh2a lab=hold_pstack}
 C {devices/lab_pin.sym} -20 2320 0 0 {name=lh2b lab=run}
-C {devices/lab_pin.sym} 20 2350 0 1 {name=lh2c lab=hold}
+C {devices/lab_pin.sym} 20 2350 0 1 {name=lh2c lab=hold_now}
 C {devices/lab_pin.sym} 20 2320 0 1 {name=lh2d lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 2200 0 0 {name=MN28 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {stacked, off in power-down} 300 2140 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 280 2170 0 1 {name=lh3a lab=hold}
+C {devices/lab_pin.sym} 280 2170 0 1 {name=lh3a lab=hold_now}
 C {devices/lab_pin.sym} 240 2200 0 0 {name=lh3b lab=gr}
 C {devices/lab_pin.sym} 280 2230 0 1 {name=lh3c lab=hold_gr_stack}
 C {devices/lab_pin.sym} 280 2200 0 1 {name=lh3d lab=vss}
@@ -372,7 +372,7 @@ C {devices/lab_pin.sym} 280 2350 0 1 {name=lh4c lab=vss}
 C {devices/lab_pin.sym} 280 2320 0 1 {name=lh4d lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 2200 0 0 {name=MN30 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {stacked, off in power-down} 560 2140 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 540 2170 0 1 {name=lh5a lab=hold}
+C {devices/lab_pin.sym} 540 2170 0 1 {name=lh5a lab=hold_now}
 C {devices/lab_pin.sym} 500 2200 0 0 {name=lh5b lab=run}
 C {devices/lab_pin.sym} 540 2230 0 1 {name=lh5c lab=hold_run_stack}
 C {devices/lab_pin.sym} 540 2200 0 1 {name=lh5d lab=vss}
@@ -384,5 +384,97 @@ C {devices/lab_pin.sym} 540 2350 0 1 {name=lh6c lab=vss}
 C {devices/lab_pin.sym} 540 2320 0 1 {name=lh6d lab=vss}
 C {devices/capa.sym} 780 2200 0 0 {name=C40 m=1 value=0.5f}
 T {wire estimate} 790 2160 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 780 2170 0 1 {name=lh7a lab=hold}
+C {devices/lab_pin.sym} 780 2170 0 1 {name=lh7a lab=hold_now}
 C {devices/lab_pin.sym} 780 2230 0 1 {name=lh7b lab=vss}
+
+T {hold: falls only once the tail current has settled, rises at once} 0 2500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=MP28 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stacked, off in power-down} 50 2540 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 2570 0 1 {name=l215 lab=vdd}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=l216 lab=hold_now}
+C {devices/lab_pin.sym} 20 2630 0 1 {name=l217 lab=busy_stack}
+C {devices/lab_pin.sym} 20 2600 0 1 {name=l218 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2600 0 0 {name=MP29 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stacked, off in power-down} 310 2540 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 280 2570 0 1 {name=l219 lab=busy_stack}
+C {devices/lab_pin.sym} 240 2600 0 0 {name=l220 lab=hold_now}
+C {devices/lab_pin.sym} 280 2630 0 1 {name=l221 lab=busy}
+C {devices/lab_pin.sym} 280 2600 0 1 {name=l222 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2600 0 0 {name=MN32 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {on in power-down} 570 2540 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 540 2570 0 1 {name=l223 lab=busy}
+C {devices/lab_pin.sym} 500 2600 0 0 {name=l224 lab=hold_now}
+C {devices/lab_pin.sym} 540 2630 0 1 {name=l225 lab=vss}
+C {devices/lab_pin.sym} 540 2600 0 1 {name=l226 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 2600 0 0 {name=MP30 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {min, fast return} 830 2540 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 800 2570 0 1 {name=l227 lab=vdd}
+C {devices/lab_pin.sym} 760 2600 0 0 {name=l228 lab=busy}
+C {devices/lab_pin.sym} 800 2630 0 1 {name=l229 lab=settle1}
+C {devices/lab_pin.sym} 800 2600 0 1 {name=l230 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2600 0 0 {name=MN33 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked, off in power-down} 1090 2540 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1060 2570 0 1 {name=l231 lab=settle1}
+C {devices/lab_pin.sym} 1020 2600 0 0 {name=l232 lab=busy}
+C {devices/lab_pin.sym} 1060 2630 0 1 {name=l233 lab=settle1_stack}
+C {devices/lab_pin.sym} 1060 2600 0 1 {name=l234 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2720 0 0 {name=MN34 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L 4, starves the fall: 13 ns at slow} 50 2660 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 2690 0 1 {name=l235 lab=settle1_stack}
+C {devices/lab_pin.sym} -20 2720 0 0 {name=l236 lab=busy}
+C {devices/lab_pin.sym} 20 2750 0 1 {name=l237 lab=vss}
+C {devices/lab_pin.sym} 20 2720 0 1 {name=l238 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2720 0 0 {name=MP31 l=1.0u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gate load of the delay} 310 2660 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 280 2690 0 1 {name=l239 lab=vdd}
+C {devices/lab_pin.sym} 240 2720 0 0 {name=l240 lab=settle1}
+C {devices/lab_pin.sym} 280 2750 0 1 {name=l241 lab=vdd}
+C {devices/lab_pin.sym} 280 2720 0 1 {name=l242 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2720 0 0 {name=MP32 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L 4, starves the rise} 570 2660 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 540 2690 0 1 {name=l243 lab=vdd}
+C {devices/lab_pin.sym} 500 2720 0 0 {name=l244 lab=settle1}
+C {devices/lab_pin.sym} 540 2750 0 1 {name=l245 lab=settle2_stack}
+C {devices/lab_pin.sym} 540 2720 0 1 {name=l246 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 2720 0 0 {name=MP33 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stacked, off in power-down} 830 2660 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 800 2690 0 1 {name=l247 lab=settle2_stack}
+C {devices/lab_pin.sym} 760 2720 0 0 {name=l248 lab=settle1}
+C {devices/lab_pin.sym} 800 2750 0 1 {name=l249 lab=settled}
+C {devices/lab_pin.sym} 800 2720 0 1 {name=l250 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2720 0 0 {name=MN35 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {min, fast return} 1090 2660 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1060 2690 0 1 {name=l251 lab=settled}
+C {devices/lab_pin.sym} 1020 2720 0 0 {name=l252 lab=settle1}
+C {devices/lab_pin.sym} 1060 2750 0 1 {name=l253 lab=vss}
+C {devices/lab_pin.sym} 1060 2720 0 1 {name=l254 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2840 0 0 {name=MN36 l=1.0u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gate load of the delay} 50 2780 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 2810 0 1 {name=l255 lab=vss}
+C {devices/lab_pin.sym} -20 2840 0 0 {name=l256 lab=settled}
+C {devices/lab_pin.sym} 20 2870 0 1 {name=l257 lab=vss}
+C {devices/lab_pin.sym} 20 2840 0 1 {name=l258 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2840 0 0 {name=MP34 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {on in power-down} 310 2780 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 280 2810 0 1 {name=l259 lab=vdd}
+C {devices/lab_pin.sym} 240 2840 0 0 {name=l260 lab=busy}
+C {devices/lab_pin.sym} 280 2870 0 1 {name=l261 lab=hold}
+C {devices/lab_pin.sym} 280 2840 0 1 {name=l262 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2840 0 0 {name=MP35 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {on in power-down} 570 2780 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 540 2810 0 1 {name=l263 lab=vdd}
+C {devices/lab_pin.sym} 500 2840 0 0 {name=l264 lab=settled}
+C {devices/lab_pin.sym} 540 2870 0 1 {name=l265 lab=hold}
+C {devices/lab_pin.sym} 540 2840 0 1 {name=l266 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2840 0 0 {name=MN37 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked, off in power-down} 830 2780 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 800 2810 0 1 {name=l267 lab=hold}
+C {devices/lab_pin.sym} 760 2840 0 0 {name=l268 lab=busy}
+C {devices/lab_pin.sym} 800 2870 0 1 {name=l269 lab=hold_stack}
+C {devices/lab_pin.sym} 800 2840 0 1 {name=l270 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2840 0 0 {name=MN38 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked, off in power-down} 1090 2780 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1060 2810 0 1 {name=l271 lab=hold_stack}
+C {devices/lab_pin.sym} 1020 2840 0 0 {name=l272 lab=settled}
+C {devices/lab_pin.sym} 1060 2870 0 1 {name=l273 lab=vss}
+C {devices/lab_pin.sym} 1060 2840 0 1 {name=l274 lab=vss}

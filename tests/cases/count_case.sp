@@ -27,6 +27,7 @@ rload vdd 0 1k
 .control
 tran 0.1n 1.8u
 let preload = 252
+let saturating = 0
 let t_from  = 200n
 let t_to    = 1.7u
 let tread   = 1.75u
@@ -41,6 +42,11 @@ set long_miscount = "$&miscount"
 let preload = 253
 .include ../../benches/count.ctl
 echo "short_miscount = $&miscount"
+let preload = 252
+let saturating = 1
+.include ../../benches/count.ctl
+echo "saturated_miscount = $&miscount"
+echo "saturated_expect = $&expect"
 .endc
 
 .end

@@ -23,6 +23,7 @@ rload vdd 0 1k
 .control
 tran 0.1n 1.8u
 let preload = 252
+let saturating = 0
 let t_from  = 200n
 let t_to    = 1.7u
 let tread   = 1.75u

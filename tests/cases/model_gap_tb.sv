@@ -7,6 +7,7 @@ module model_gap_tb;
 
   real       iph;
   reg        gr, power_down, read, write;
+  reg        saturate = 1'b0;
   wire [7:0] column;
   wire       spike;
   real       supply_current;
@@ -14,7 +15,7 @@ module model_gap_tb;
 
   toktally_model pixel (
     .iph(iph), .gr(gr), .power_down(power_down), .read(read), .write(write),
-    .column(column), .spike(spike), .supply_current(supply_current)
+    .saturate(saturate), .column(column), .spike(spike), .supply_current(supply_current)
   );
 
   // light stays on through a 1 us gap with gr low

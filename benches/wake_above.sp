@@ -1,0 +1,57 @@
+* wake_above.sp : no spike when the node wakes just above the threshold
+* -----------------------------------------------------------------------------
+* The bias line starts at 0 V with its generator off in power-down. With
+* power_down and gr high, a bench switch holds the node offset_mv above the
+* threshold for 2 us, long enough for the comparator's inner nodes to settle
+* at their power-down levels, and opens 30 ns before power_down falls. No
+* light falls on the node, so the count must not move. margin_mv is the
+* node's lowest level above the threshold after the release.
+
+.include ../spice/toktally_pixel.spice
+.include fixture.spice
+.include preload.spice
+
+.param preload   = 90
+.param offset_mv = 5
+.param t_gr      = 200n
+.param t_wake    = 2.4u
+.param t_stop    = 3.3u
+.param t_read    = 3.45u
+.csparam preload = {preload}
+
+* bench switch that sets the node
+.param offset       = {offset_mv}
+.param preset_level = {vref + offset * 1m}
+.param preset_on    = 220n
+.param preset_off   = {t_wake - 30n}
+.include node_preset.spice
+
+vgr   gr_in    0  pwl(0 0  {t_gr} 0  {t_gr + 0.1n} {vdd}  {t_stop} {vdd}  {t_stop + 0.1n} 0)
+vpd   pd_in    0  pwl(0 {vdd}  {t_wake} {vdd}  {t_wake + 0.1n} 0)
+vwr   write_in 0  pwl(0 0  50n 0  50.1n {vdd}  130n {vdd}  130.1n 0)
+vteb  te_b_in  0  pwl(0 0  160n 0  160.1n {vdd})
+vrd   read_in  0  pwl(0 0  {t_read} 0  {t_read + 0.1n} {vdd})
+iph   sense    0  0
+
+.control
+save v(vdd) v(vdd_bench) v(pd) v(sense) v(vref) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+let t_end = 3.6u
+let t_max = 2n
+.include run.ctl
+
+let half = 0.5 * vecmax(v(vdd))
+meas tran t_release when v(pd)=$&half fall=1
+let t_gr_fall = 3.3u
+meas tran lowest min v(sense) from=$&t_release to=$&t_gr_fall
+meas tran threshold find v(vref) at=$&t_release
+let margin_mv = (lowest - threshold) * 1e3
+
+let expect = preload
+let tread  = 3.58u
+.include readout.ctl
+let errors = abs(count - expect)
+echo "errors = $&errors"
+echo "margin_mv = $&margin_mv"
+.endc
+
+.end

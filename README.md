@@ -14,8 +14,17 @@ over the corners and their crossings, in the corner crossing record),
 and the spike quenches the comparator to its not-firing state, so that a
 spike always ends at its own width even when the array's bias line has been
 grounded by a power-down. A then follows B again through B's read buffer.
-B0 to B7 are read and written through pass gates on eight columns. The RCM
-is drawn in Magic, and every pixel bench simulates its extracted layout.
+B0 to B7 are read and written through pass gates on eight columns. With
+saturate high a spike that finds the count at 0xFF leaves it there, so a
+bright pixel never reads lower than a dim one. The RCM is drawn in Magic as
+a block of the pixel tile, and every pixel bench simulates its extracted
+layout.
+
+When the comparator's tail turns on, its input pair draws channel charge
+from the sense node. At a window's start the reset holds the node until the
+tail has settled, so vc supplies that charge, and where the node must stay
+free (a wake-up from power-down with the window open) a small NMOS on sense
+switched by run gives the charge back.
 
 ```
  light -> [photodiode] -> sense --+--> [comparator] -- fire_raw --> [mode_decode] -- fire --> [reset_chain] -- spike --> [rcm]

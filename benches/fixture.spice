@@ -50,9 +50,12 @@ vsattog sat_toggle 0           pulse(0 {saturate_toggle} {t_toggle} 0.5n 0.5n 3.
 .include columns.spice
 
 * start-up state
-* The latches and the mutex have no unique operating point. These values hold
-* them for the operating point at the fast corner, and are the starting
-* values of a uic start at the others (benches/run.ctl chooses). The count is
+* The latches, the mutex, the saturate latch and the hold delay have no
+* unique operating point. These values hold them for the operating point
+* at the fast corner and in the model bench's leakage deck, and are the
+* starting values of a uic start elsewhere (benches/run.ctl chooses). The
+* model bench's leakage deck failed its operating point at slow until the
+* saturate latch and the hold delay were given here. The count is
 * random until a column write. The counter memory's inner nets are named as
 * in its extracted netlist (xslice0_b for xslice0.b), which every pixel
 * bench simulates, because signoff renames them only for an instance of the
@@ -63,6 +66,8 @@ vsattog sat_toggle 0           pulse(0 {saturate_toggle} {t_toggle} 0.5n 0.5n 3.
 .ic v(xdut.run)=0 v(xdut.run_b)={vdd} v(xdut.fire)=0 v(xdut.spike)=0 v(xdut.idle)={vdd}
 .ic v(xdut.xdec.side1)={vdd} v(xdut.xdec.side2)={vdd} v(xdut.xdec.grant)=0
 .ic v(xdut.xrst.q)=0 v(xdut.xrst.q_b)={vdd}
+.ic v(xdut.hold)={vdd} v(xdut.xdec.busy)=0 v(xdut.xdec.settle1)={vdd} v(xdut.xdec.settled)=0
+.ic v(xdut.xrcm.xdriver_saturate_d)=0 v(xdut.xrcm.xdriver_saturate_off)={vdd} v(xdut.xrcm.xdriver_saturate_on)=0
 .ic v(xdut.xrcm.phase_w)=0 v(xdut.xrcm.phase_a)={vdd} v(xdut.xrcm.hold)={vdd}
 .ic v(xdut.xrcm.xdriver_xw)=0 v(xdut.xrcm.xdriver_xa)={vdd}
 .ic v(xdut.xrcm.xslice0_b)=0 v(xdut.xrcm.xslice0_bn)={vdd} v(xdut.xrcm.xslice0_fb)=0 v(xdut.xrcm.xslice0_q)=0 v(xdut.xrcm.xslice0_a)=0

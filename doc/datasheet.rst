@@ -388,14 +388,44 @@ during a spike rows (pd_race) show.
 ========
 
 The RCM is drawn by one Magic script (layout/rcm.tcl) from the kit's device
-generators, with eight slices at one pitch in one orientation and the
-driver at one end. It measures 148.8 by 27.5 um (4,091 um2, the
-rcm.area_um2 figure of the CI run of commit f3c0ba3), passes the kit's DRC
-and LVS in that run, and carries 542 fF of extracted wiring capacitance
-(the sum of the 2,029 capacitors of its extracted netlist in the release
-run of commit bd36ffe, whose layout script f3c0ba3 leaves unchanged). The comparator, the mode decoder and the reset chain
-are not drawn, and are simulated from their schematics with estimated wire
-loads. The drawn RCM is shown below.
+generators as a block of the pixel tile. It measures 37.09 by 37.24 um
+(1,381.2 um2, aspect 1.004, the rcm.area_um2 figure of @@RUN@@), holds
+522 transistors (the schematic's 521, with the driver's 1 um phase_a PMOS
+drawn as two fingers), passes the kit's DRC and LVS in that run, and
+carries @@WIRING@@ fF of extracted wiring capacitance (rcm.wiring_fF of the
+same run). Each slice is 7.38 by 18.23 um with three device rows (storage,
+sum and count). Slices 0 to 3 run left to right above the middle vss rail
+and slices 4 to 7 run back below it, turned by 180 degrees, so the carry
+turns at the right end and slice 7 ends beside the driver at the left end.
+Series stacks share one diffusion strip, nets reach Metal3 tracks between
+the PMOS and NMOS strips, and Metal4 risers join the rows. A Metal5 plate on
+vss covers every dynamic node A and its transmission gate, and TopMetal is
+left to the array.
+
+The block's pins are given in the following table (block corner at 0, 0).
+Every pin is labelled on the boundary, so that the tile of the pixel steps
+the block with every line continuous.
+
+==============  =======  ================================================
+Pins            Layer    Place
+==============  =======  ================================================
+bit0 to bit3    Metal4   columns from the bottom edge to the top edge at
+                         x = 7.585, 14.965, 22.345 and 29.725 um
+bit4 to bit7    Metal4   columns at x = 35.875, 28.495, 21.115 and 13.735 um
+read            Metal3   line from the left edge to the right edge, y = 36.22 um
+spike           Metal3   line through the block, y = 31.94 um
+sleep           Metal3   line through the block, y = 26.19 um, joined inside
+                         the driver to a second line at y = 11.05 um
+saturate        Metal3   line through the block, y = 5.30 um
+write           Metal3   line through the block, y = 1.02 um
+vdd             Metal1   0.5 um rails at y = 36.85, 24.15, 13.09 and 0.39 um
+vss             Metal1   0.5 um rails at y = 31.31, 18.62 and 5.93 um
+==============  =======  ================================================
+
+Every slice has a vdd and a vss strap on Metal4, each two lines with two
+vias of each level at every rail. The comparator, the mode decoder and the
+reset chain are not drawn yet, and are simulated from their schematics
+with estimated wire loads. The drawn RCM is shown below.
 
 .. image:: rcm_layout.png
 

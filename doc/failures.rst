@@ -387,4 +387,12 @@ on the schematic of the counter memory, on 2026-12-23. They were not kept.
        from the free node as the tail current keeps rising.
      - None. Every spike is counted and the periods after it are normal;
        wake_far_period holds it within 10%.
+   * - The model bench's leakage deck failed its operating point at slow
+       ('timestep too small' at the first point, CI run of commit 190bb0d),
+       so linearity and agreement had no value there
+     - The saturate latch in the driver and the hold delay in mode_decode
+       added states with no unique operating point, and the deck starts
+       from one at every corner.
+     - The fixture gives both their idle levels as initial values, as it
+       does for the other latches.
 

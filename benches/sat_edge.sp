@@ -3,8 +3,9 @@
 * 0xFE is written through the columns and saturate is set to latched before
 * the window. The pixel fires at 5 MHz or more for about four spikes, so
 * the count reaches 0xFF and then spikes find it there. From 100 ns into the
-* window until 20 ns before gr falls, saturate toggles every 4 ns, so every
-* spike (5 ns or wider) sees an edge in each direction. The pixel takes saturate only while
+* window until 20 ns before gr falls, saturate changes every 4 ns, so every
+* spike (5 ns or wider) holds at least one edge, and edges of both
+* directions fall inside the spikes that find 0xFF. The pixel takes saturate only while
 * it holds the node at reset, so the count must follow the latched level:
 * stopped at 0xFF when latched is 1, wrapped when it is 0.
 

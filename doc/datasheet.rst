@@ -115,7 +115,7 @@ draws from the node as its tail turns on (design review, F12). The period
 after such a wake-up spike runs up to 7% short while the bias line
 settles. The sequencer never uses this mode, and the model follows it.
 
-When gr rises the reset keeps the node at VC for 12 to 17 ns more, until
+When gr rises the reset keeps the node at VC for 13 to 19 ns more, until
 the comparator's tail current has settled, so that the pair's charge comes
 from vc and not from the node (design review, F31). The window's first
 period therefore starts at VC, like every other.
@@ -259,10 +259,10 @@ schematics with estimated wire loads and the RCM from its extracted layout
 (capacitance only). The corners are typ (tt, 1.20 V, 27 C), slow (ss,
 1.08 V, -20 C, worst-case passives), fast (ff, 1.32 V, 85 C, best-case
 passives), sf (1.08 V, -20 C) and fs (1.08 V, 85 C), with VC = 0.95 V and
-VREF = 0.65 V at each. Every figure of this section and of section 7 was
-made by the CI run of commit f3c0ba3 on 2026-12-23 (`bash .ci/run` on a
-clean clone with an empty HOME, 45.8 minutes of wall time), which ended in
-SIGNOFF PASS for both configurations.
+VREF = 0.65 V at each. Every figure of this section and of sections 7 and
+9 was made by the CI run of commit 654b3dc on 2026-12-23 (`bash .ci/run` on
+a clean clone with an empty HOME, 73.1 minutes of wall time), which ended in
+SIGNOFF PASS toktally and SIGNOFF PASS rcm.
 
 The counting and memory rows are given in the following table.
 
@@ -270,15 +270,18 @@ The counting and memory rows are given in the following table.
 Row                                           Limit          Worst      Corner  Netlist
 ============================================  =============  =========  ======  ========================
 Readout minus spikes, step of light           0 counts       0          every   schematic, RCM extracted
-Spikes in the function window                 8 or more      14         fs      schematic, RCM extracted
+Spikes in the function window                 8 or more      13         fs      schematic, RCM extracted
 Bits wrong over 0x55, 0xAA, 0x00, 0xFF        0 bits         0          every   schematic, RCM extracted
 Miscount through 0x7F, 0x7C preloaded         0 counts       0          every   schematic, RCM extracted
 Miscount through 0xFF, 0xFC preloaded         0 counts       0          every   schematic, RCM extracted
-Firing rate in the carry benches              5 MHz or more  7.31 MHz   fs      schematic, RCM extracted
-Dead time at 5 MHz                            100 ns         21.0 ns    slow    schematic, RCM extracted
+Firing rate in the carry benches              5 MHz or more  7.13 MHz   fs      schematic, RCM extracted
+Dead time at 5 MHz                            100 ns         21.1 ns    slow    schematic, RCM extracted
 Miscounts and misreads, 60 mismatch samples   0 counts       0          slow    schematic, RCM extracted
-Lowest firing rate of 60 mismatch samples     1 MHz or more  1.214 MHz  slow    schematic, RCM extracted
+Lowest firing rate of 60 mismatch samples     1 MHz or more  1.178 MHz  slow    schematic, RCM extracted
 RCM alone through both carries, 5 ns spikes   0 counts       0          every   extracted layout
+RCM alone, 0xFC and 8 spikes, saturate high   0xFF           0xFF       every   extracted layout
+0xFF carry with saturate high                 0xFF           0xFF       slow    schematic, RCM extracted
+saturate toggling across spikes at 0xFF       0 counts       0          slow    schematic, RCM extracted
 ============================================  =============  =========  ======  ========================
 
 The analog, power and model rows are given in the following table.
@@ -287,14 +290,14 @@ The analog, power and model rows are given in the following table.
 Row                                           Limit          Worst      Corner  Netlist
 ============================================  =============  =========  ======  ========================
 Comparator offset sigma, 60 samples           6 mV           4.06 mV    fs      schematic
-Power at 1.21 MHz firing                      8 uW           3.85 uW    typ     schematic, RCM extracted
-Power-down supply current, node at reset      50 nA          48.6 nA    fast    schematic, RCM extracted
-Bits changed after 100 us of power-down       0 bits         0          fast    schematic, RCM extracted
-Wake-up, 20 mV of overdrive                   500 ns         77.7 ns    slow    schematic, RCM extracted
+Power at 1.17 MHz firing                      8 uW           3.92 uW    typ     schematic, RCM extracted
+Power-down current, 0x00 or 0xFF stored       50 nA          33.3 nA    fast    schematic, RCM extracted
+Bits changed after 100 us, 0x00 and 0xFF      0 bits         0          fast    schematic, RCM extracted
+Wake-up, 20 mV of overdrive                   500 ns         82.3 ns    slow    schematic, RCM extracted
 Count after wake-up minus (preload + 1)       0 counts       0          slow    schematic, RCM extracted
 Reset switch leakage (stretch row)            10 pA          1.56 pA    fast    schematic
-Linearity, 300 pA to 5 nA                     3%             2.08%      slow    model
-Model against transistors, period at 1 nA     3%             0.137%     fs      model against RCM extracted
+Linearity, 300 pA to 5 nA                     3%             2.03%      slow    model
+Model against transistors, period at 1 nA     3%             0.132%     fs      model against RCM extracted
 ============================================  =============  =========  ======  ========================
 
 The project's own rows, which hold the design's margins, are given in the
@@ -303,12 +306,16 @@ following table.
 ============================================  =============  =========  ======  ========================
 Row                                           Limit          Worst      Corner  Netlist
 ============================================  =============  =========  ======  ========================
-Dead time at the 5 nA slope, from VREF        45 ns          36.8 ns    fs      schematic, RCM extracted
+Dead time at the 5 nA slope, from VREF        45 ns          37.1 ns    fs      schematic, RCM extracted
 Spike (reset) width                           5 ns or more   7.39 ns    typ     schematic, RCM extracted
-Node at the wake-up release                   2 mV           0.67 mV    slow    schematic, RCM extracted
+Node at the wake-up release                   2 mV           0.65 mV    slow    schematic, RCM extracted
 Mode change near a spike, count change        0 to 1         0 to 1     slow    schematic, RCM extracted
 Mode change near a spike, error and runts     0, 0           0, 0       slow    schematic, RCM extracted
 Power-down during a spike, wide spikes        0              0          slow    schematic, RCM extracted
+Wake 5 and 20 mV above VREF, count change     0 counts       0          slow    schematic, RCM extracted
+Wake 0.3 V below VREF, count error            0 counts       0          slow    schematic, RCM extracted
+Wake 0.3 V below VREF, next period's error    10%            6.86%      fast    schematic, RCM extracted
+Node's change 50 ns after gr rises, dark      10 mV          5.17 mV    fast    schematic, RCM extracted
 ============================================  =============  =========  ======  ========================
 
 The sequencer's rows are given in the following table. They run once, with
@@ -322,10 +329,10 @@ Failed checks of the testbench and model      0           0          RTL and mod
 Outputs unknown after reset                   0           0          RTL, Icarus
 Routing and DRC markers of the flow           0           0          routed layout
 Timing derate, early and late                 5% or more  5%         SDC of the flow
-Setup slack, slow                             0 or more   14.32 ns   routed layout, OpenSTA
-Hold slack, slow                              0 or more   0.302 ns   routed layout, OpenSTA
-Setup slack, fast                             0 or more   15.18 ns   routed layout, OpenSTA
-Hold slack, fast                              0 or more   0.105 ns   routed layout, OpenSTA
+Setup slack, slow                             0 or more   14.11 ns   routed layout, OpenSTA
+Hold slack, slow                              0 or more   0.305 ns   routed layout, OpenSTA
+Setup slack, fast                             0 or more   15.10 ns   routed layout, OpenSTA
+Hold slack, fast                              0 or more   0.112 ns   routed layout, OpenSTA
 ============================================  ==========  =========  =========================
 
 Other figures of the design, without a row, are given in the following
@@ -334,17 +341,37 @@ table per corner.
 ===========================================  ======  ======  ======  ======  ======
 Figure                                       typ     slow    fast    sf      fs
 ===========================================  ======  ======  ======  ======  ======
-Charge per period (model), fC                8.58    8.55    8.85    8.38    9.88
+Charge per period (model), fC                8.87    8.83    9.14    8.66    10.17
 Trip level below VREF (model), mV            0.75    0.35    1.26    0.45    1.05
-Dead time at 1 nA from the trip level, ns    36.8    44.4    35.2    38.2    38.9
-Dead time at 300 pA from the trip level, ns  42.5    55.0    40.2    47.3    43.7
-Supply current integrating, uA               2.60    2.25    3.05    2.42    2.73
+Dead time at 1 nA from the trip level, ns    37.0    44.7    35.4    38.5    39.1
+Dead time at 300 pA from the trip level, ns  42.7    55.4    40.5    47.7    43.9
+Supply current integrating, uA               2.60    2.25    3.07    2.42    2.73
+Reset held after gr rises, ns                13.6    17.2    12.9    14.3    19.0
 ===========================================  ======  ======  ======  ======  ======
 
 The reset switch leaks 33.9 pA at ff, 1.08 V and 85 C, a crossing of the
 ranges outside the stretch row's corner (corner crossing record, section
-4). The stretch row gates nothing. Power-down current at fast is 48.6 nA
-against the 50 nA limit, of which the RCM takes 38.3 nA.
+4). The stretch row gates nothing.
+
+The power-down current at fast is 31.0 nA with 0x00 stored and 33.3 nA
+with 0xFF, against the 50 nA limit and a 30 nA design target that is not
+met. No device stands alone across the supply in power-down in the RCM:
+the sum gate sits behind a stacked header and footer that sleep (the
+pixel's hold) turns off, and every other off path is a stack of two. The
+blocks' own shares at fast are given in the following table, from a copy of
+that run's powerdown deck with the pixel's supply split by block (not
+kept).
+
+=====================  ========  ========
+Block                  0x00, nA  0xFF, nA
+=====================  ========  ========
+Counter memory         19.6      21.9
+Mode decoder           6.4       6.4
+Reset chain            3.0       3.0
+Comparator             1.6       1.6
+vc (sense node)        0.5       0.5
+Total                  31.0      33.3
+=====================  ========  ========
 
 7 Noise
 =======
@@ -363,10 +390,10 @@ photocurrent's own charge over one period, sqrt(q / Q).
 Estimate                              typ     slow    fast    sf      fs
 ====================================  ======  ======  ======  ======  ======
 Comparator input noise, uV rms        115.9   83.3    152.8   95.0    141.7
-Reset kT/C on the node, uV rms        381.1   350.3   410.3   354.1   388.1
-Period noise at 1 nA, ns rms          10.6    10.1    10.1    10.1    10.6
-Period noise at 1 nA, % of period     0.132   0.119   0.145   0.121   0.137
-Shot noise of one period's charge, %  0.432   0.433   0.426   0.437   0.403
+Reset kT/C on the node, uV rms        374.9   344.7   403.8   348.2   382.5
+Period noise at 1 nA, ns rms          10.8    10.3    10.3    10.3    10.8
+Period noise at 1 nA, % of period     0.130   0.118   0.143   0.120   0.135
+Shot noise of one period's charge, %  0.425   0.426   0.419   0.430   0.397
 ====================================  ======  ======  ======  ======  ======
 
 The photocurrent's own shot noise is about three times the circuit's
@@ -389,10 +416,10 @@ during a spike rows (pd_race) show.
 
 The RCM is drawn by one Magic script (layout/rcm.tcl) from the kit's device
 generators as a block of the pixel tile. It measures 37.09 by 37.24 um
-(1,381.2 um2, aspect 1.004, the rcm.area_um2 figure of @@RUN@@), holds
+(1,381.2 um2, aspect 1.004, the rcm.area_um2 figure of the CI run of commit 654b3dc), holds
 522 transistors (the schematic's 521, with the driver's 1 um phase_a PMOS
 drawn as two fingers), passes the kit's DRC and LVS in that run, and
-carries @@WIRING@@ fF of extracted wiring capacitance (rcm.wiring_fF of the
+carries 735 fF of extracted wiring capacitance (rcm.wiring_fF of the
 same run). Each slice is 7.38 by 18.23 um with three device rows (storage,
 sum and count). Slices 0 to 3 run left to right above the middle vss rail
 and slices 4 to 7 run back below it, turned by 180 degrees, so the carry
@@ -431,7 +458,8 @@ with estimated wire loads. The drawn RCM is shown below.
 
 The pixel counting through the 0x7F carry at slow with the RCM extracted
 is shown below (`make carry-plot`, the carry_7f bench at slow with its
-waves written out). The count briefly shows other values while a spike
+waves written out). The picture was made on the first drawing of the RCM
+and has not been made again on the present circuit. The count briefly shows other values while a spike
 writes B, which is the ripple of the incrementer.
 
 .. image:: carry_7f_slow.png

@@ -415,8 +415,10 @@ taken up by later work, named by its subject.
      - The counter memory takes 4,091 um2, seven times a standard-cell
        counter.
      - High for the array
-     - Redrawn with shared diffusion and lines over the device rows.
-     - rcm.area_um2 from the sign-off.
+     - Redrawn with shared diffusion and lines over the device rows, two
+       rows of four slices.
+     - rcm.area_um2: 1,381 um2 (37.09 by 37.24 um) in the CI run of commit
+       654b3dc.
    * - F23
      - Thin rails, one strap, one tap per cell.
      - Medium
@@ -463,7 +465,9 @@ taken up by later work, named by its subject.
      - The mismatch sample counts two spikes across 0x7F instead of four.
        The mismatch row stays on the extracted counter memory, because a
        configuration's layout key applies to every bench and the locked
-       rows share one configuration.
+       rows share one configuration. Not met: CI took 73.1 minutes, since
+       every whole-pixel run became slower with the larger circuit and its
+       extracted wiring.
      - The CI time record.
    * - F30
      - The sequencer's reset leaves the columns floating.
@@ -474,7 +478,7 @@ taken up by later work, named by its subject.
      - Every window starts with a 46 to 54 mV kick on the node, so every
        first period is 16 to 18% short.
      - Medium
-     - The reset now releases the node 12 to 17 ns after gr rises, through
+     - The reset now releases the node 13 to 19 ns after gr rises, through
        a starved delay in mode_decode, once the tail current has settled.
        The model's part is open, taken up with the model's checks.
      - window_start_step at every corner (at most 10 mV).

@@ -357,7 +357,9 @@ on the schematic of the counter memory, on 2026-12-23. They were not kept.
      - The sum gate's pull-ups sit behind a stacked header and its
        pull-downs behind a stacked footer, both off while sleep (the
        pixel's hold) is high; the column, write and output pull-ups are
-       stacks of two. 31.5 and 33.8 nA on the schematic.
+       stacks of two. 31.5 and 33.8 nA on the schematic, and 31.0 and
+       33.3 nA with the redrawn RCM extracted (powerdown in the CI run of
+       commit 654b3dc), against a 30 nA target that is not met.
    * - Stacking two 0.3/0.13 um PMOS saved only a third: 0.48 nA against
        0.70 nA for one 0.15/0.13 um device
      - In this kit the stack effect of off PMOS is weak, while a longer
@@ -377,9 +379,10 @@ on the schematic of the counter memory, on 2026-12-23. They were not kept.
        low in the dark
      - The reset released the node when gr rose, before run and the tail.
      - hold falls through a starved delay (MN34 and MP32 of 0.15/4 um) that
-       holds the reset 12 to 17 ns after gr rises, while rising at once.
-       The node then moves 1.2 to 5.1 mV over the first 50 ns, mostly the
-       reset switch's own release.
+       holds the reset 13 to 19 ns after gr rises, while rising at once.
+       The node then moves 1.9 to 5.2 mV over the first 50 ns, mostly the
+       reset switch's own release (window_start in the CI run of commit
+       654b3dc).
    * - After a wake-up with the node 0.3 V below VREF under light, the next
        period ran 6 to 7% short (117 ns against 125 ns at slow and fast)
      - The first spike comes 26 to 66 ns after the release, while the bias

@@ -37,84 +37,93 @@ switched by run gives the charge back.
 The comparator, mode_decode and reset_chain are simulated from their
 schematics with estimated wire loads, and the RCM from its extracted layout
 (capacitance only) in every pixel bench. Every figure below was made by the
-CI run of commit f3c0ba3 on 2026-12-23 (`bash .ci/run` on a clean clone with
-an empty HOME, 45.8 minutes of wall time, about 292 CPU-minutes of
-simulation), whose reports are build/signoff/toktally and
-build/signoff/rcm. Its last lines were SIGNOFF PASS rcm and SIGNOFF PASS
-toktally. The CI run of commit bd36ffe before it gave the same table. The open items of the project stand in signoff/pending with their
-reasons.
+CI run of commit 654b3dc on 2026-12-23 (`bash .ci/run` on a clean clone with
+an empty HOME and the shared folder beside it, 73.1 minutes of wall time,
+exit 0), whose reports are build/signoff/toktally and build/signoff/rcm.
+Its verdicts were SIGNOFF PASS toktally (51 of 51 rows, 4 of 4 planted
+faults), SIGNOFF PASS rcm, and SIGNOFF OPEN comparator and SIGNOFF OPEN
+pixel, whose blocks are not drawn yet and stand in signoff/pending with the
+project's other open items.
 
-The following table gives the worst value of each row over the corners it
-runs at (typ, slow, fast, sf and fs unless a corner is named).
+The following table gives the worst value of each row of the specification
+over the corners it runs at (typ, slow, fast, sf and fs unless a corner is
+named).
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
 | Function, readout minus spikes | 0 counts | 0 | every corner | extracted RCM |
-| Function, spikes in the window | at least 8 | 14 | fs | extracted RCM |
+| Function, spikes in the window | at least 8 | 13 | fs | extracted RCM |
 | Memory, bits wrong over four words | 0 bits | 0 | every corner | extracted RCM |
 | Carry 0x7F, miscount | 0 counts | 0 | every corner | extracted RCM |
-| Carry 0x7F, firing rate | at least 5 MHz | 7.31 MHz | fs | extracted RCM |
+| Carry 0x7F, firing rate | at least 5 MHz | 7.13 MHz | fs | extracted RCM |
 | Carry 0xFF, miscount | 0 counts | 0 | every corner | extracted RCM |
-| Carry 0xFF, firing rate | at least 5 MHz | 7.31 MHz | fs | extracted RCM |
-| Dead time at 5 MHz | at most 100 ns | 21.0 ns | slow | extracted RCM |
+| Carry 0xFF, firing rate | at least 5 MHz | 7.13 MHz | fs | extracted RCM |
+| Dead time at 5 MHz | at most 100 ns | 21.1 ns | slow | extracted RCM |
 | Mismatch, miscounts and misreads, 60 samples | 0 counts | 0 | slow | extracted RCM |
-| Mismatch, lowest firing rate of 60 samples | at least 1 MHz | 1.214 MHz | slow | extracted RCM |
+| Mismatch, lowest firing rate of 60 samples | at least 1 MHz | 1.178 MHz | slow | extracted RCM |
 | Comparator offset sigma, 60 samples | at most 6 mV | 4.06 mV | fs | schematic |
-| Power at 1.21 MHz firing | at most 8 uW | 3.85 uW | typ | extracted RCM |
-| Power-down current | at most 50 nA | 48.6 nA | fast | extracted RCM |
-| Retention after 100 us of power-down | 0 bits | 0 | fast | extracted RCM |
-| Wake-up with 20 mV of overdrive | at most 500 ns | 77.7 ns | slow | extracted RCM |
+| Power at 1.17 MHz firing | at most 8 uW | 3.92 uW | typ | extracted RCM |
+| Power-down current, larger of 0x00 and 0xFF stored | at most 50 nA | 33.3 nA | fast | extracted RCM |
+| Retention of 0x00 and 0xFF after 100 us of power-down | 0 bits | 0 | fast | extracted RCM |
+| Wake-up with 20 mV of overdrive | at most 500 ns | 82.3 ns | slow | extracted RCM |
 | Count after wake-up | 0 counts | 0 | slow | extracted RCM |
 | Reset switch off current (stretch) | at most 10 pA | 1.56 pA | fast | reset chain alone |
 | RCM alone, 0x7C and 0xFC counted through both carries | 0 counts | 0 | every corner | extracted RCM |
-| Linearity, 300 pA to 5 nA | at most 3% | 2.08% | slow | model |
-| Model against transistors, period at 1 nA | at most 3% | 0.137% | fs | model against extracted RCM |
+| Linearity, 300 pA to 5 nA | at most 3% | 2.03% | slow | model |
+| Model against transistors, period at 1 nA | at most 3% | 0.132% | fs | model against extracted RCM |
 | Sequencer testbench around the model, failed checks | 0 checks | 0 | once | RTL and model |
 | Sequencer outputs unknown after reset | 0 outputs | 0 | once | RTL |
 | Sequencer flow, routing and DRC markers | 0 markers | 0 | once | routed layout |
 | Sequencer flow, derate early and late | at least 5% | 5% | once | flow's SDC |
-| Sequencer flow, setup and hold slack at slow | at least 0 ns | 14.32 and 0.302 ns | slow Liberty | routed layout |
-| Sequencer flow, setup and hold slack at fast | at least 0 ns | 15.18 and 0.105 ns | fast Liberty | routed layout |
+| Sequencer flow, setup and hold slack at slow | at least 0 ns | 14.11 and 0.305 ns | slow Liberty | routed layout |
+| Sequencer flow, setup and hold slack at fast | at least 0 ns | 15.10 and 0.112 ns | fast Liberty | routed layout |
 
 The project's own rows are given in the following table.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Dead time at the 5 nA slope | at most 45 ns | 36.8 ns | fs |
-| Reset width | at least 5 ns | 7.39 ns | typ |
-| Node at the wake-up release, from VREF - 20 mV | at most 2 mV | 0.67 mV | slow |
-| Mode race: count error, change, runts | 0, 0 to 1, 0 | 0, 0 to 1, 0 | slow, fast |
-| Mode race at the mutex's decision point (-2.402 ns) | 0 runts | 0 | slow |
-| Power-down during a spike: count error, change, wide spikes | 0, 0 to 1, 0 | 0, 1, 0 | slow, fast |
-| Power-down during a spike: run, hold, node from VC | 10%, 90%, 5 mV | 0.0002%, 100%, 1.01 mV | slow, fast |
-| Power-down during a spike: second window error, count | 0, at least 1 | 0, 4 | slow, fast |
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| Dead time at the 5 nA slope | at most 45 ns | 37.1 ns | fs | extracted RCM |
+| Reset width | at least 5 ns | 7.39 ns | typ | extracted RCM |
+| Node at the wake-up release, from VREF - 20 mV | at most 2 mV | 0.65 mV | slow | extracted RCM |
+| Wake with the node 5 and 20 mV above VREF, count change | 0 counts | 0 | slow, fast | extracted RCM |
+| Wake with the node 0.3 V below VREF, count error | 0 counts | 0 | slow, fast | extracted RCM |
+| Wake 0.3 V below VREF, period after the spike against the next | at most 10% | 6.86% | fast | extracted RCM |
+| Node's change over 50 ns after gr rises in the dark | at most 10 mV | 5.17 mV | fast | extracted RCM |
+| 0xFF carry with saturate high, readout minus 0xFF | 0 counts | 0 | slow, fast | extracted RCM |
+| saturate toggling across spikes at 0xFF, readout error | 0 counts | 0 | slow, fast | extracted RCM |
+| RCM alone, 0xFC and eight spikes with saturate high, minus 0xFF | 0 counts | 0 | every corner | extracted RCM |
+| Mode race: count error, change, runts | 0, 0 to 1, 0 | 0, 0 to 1, 0 | slow, fast | extracted RCM |
+| Mode race at the mutex's decision point (-2.402 ns) | 0 runts | 0 | slow | extracted RCM |
+| Power-down during a spike: count error, change, wide spikes | 0, 0 to 1, 0 | 0, 1, 0 | slow, fast | extracted RCM |
+| Power-down during a spike: run, hold, node from VC | 10%, 90%, 5 mV | 0.0002%, 100%, 1.01 mV | slow, fast | extracted RCM |
+| Power-down during a spike: second window error, count | 0, at least 1 | 0, 3 | slow, fast | extracted RCM |
 
 The figures without a row are given in the following table, per corner.
 
 | Figure | typ | slow | fast | sf | fs |
 |---|---|---|---|---|---|
-| Dead time at 1 nA, ns | 56.1 | 53.4 | 63.6 | 50.0 | 62.6 |
-| Dead time at 300 pA, ns | 99.8 | 84.9 | 105.2 | 85.9 | 98.0 |
-| Charge per spike, VC to VREF, fC | 8.46 | 8.45 | 8.69 | 8.28 | 9.73 |
-| B's largest excursion when phase_a rises, pixel, % of vdd | 8.2 | 7.0 | 9.2 | 7.2 | 8.5 |
-| B's largest excursion, RCM alone with 5 ns spikes, % of vdd | 8.1 | 14.4 | 9.1 | 7.0 | 8.3 |
+| Dead time at 1 nA, ns | 56.9 | 54.0 | 64.8 | 50.6 | 63.6 |
+| Dead time at 300 pA, ns | 102.0 | 86.3 | 107.8 | 87.6 | 100.1 |
+| Charge per spike, VC to VREF, fC | 8.75 | 8.73 | 8.98 | 8.56 | 10.02 |
+| Reset held after gr rises, ns | 13.6 | 17.2 | 12.9 | 14.3 | 19.0 |
+| B's largest excursion when phase_a rises, pixel, % of vdd | 6.6 | 6.6 | 6.5 | 6.0 | 6.7 |
+| B's largest excursion, RCM alone with 5 ns spikes, % of vdd | 6.2 | 14.5 | 6.3 | 5.6 | 7.0 |
+| A's largest drift while it floats, RCM alone, % of vdd | 4.9 | 2.4 | 6.2 | 5.0 | 3.4 |
 
-The node's net leakage (reset switch, comparator gate and junctions, less
-the photodiode's own) is +0.72 pA at fast, charging the node. The drawn RCM
-measures 148.8 by 27.5 um (4,091 um2), passes DRC and LVS, and carries
-542 fF of wiring (the sum of the capacitors of its extracted netlist in the
-release run of bd36ffe). The crossings of the ranges are recorded in the corner
-crossing record. The datasheet (doc/datasheet.rst) gives the ports, modes,
-timing and every figure with its netlist, the model record
-(doc/model.rst) the model's parameters at each corner and the transistor
-pixel's rates beside the model's. The pending list holds no row of the
-specification, only the crossing of the stretch row and one limit of the
-sign-off command, which are the project's own items. `signoff run
-signoff/rcm.toml --release` and `signoff run signoff/toktally.toml
---release` on a clean clone of bd36ffe ended in SIGNOFF PASS rcm and SIGNOFF
-PASS toktally (45 of 45 rows and 4 of 4 planted faults). They were not run
-again on f3c0ba3, which changes the model bench's trip-level deck, the
-offset bench's fixture and the sequencer testbench's dark frame.
+Power-down current at fast is 31.0 nA with 0x00 stored and 33.3 nA with
+0xFF, against a design target of 30 nA that is not met. Of the 33.3 nA the
+RCM takes 21.9, the mode decoder 6.4, the reset chain 3.0, the comparator
+1.6 and vc 0.5 (a copy of the powerdown deck of that run with the pixel's
+supply split by block, not kept). The node's net leakage (reset switch,
+comparator gate and junctions, less the photodiode's own) is +1.71 pA at
+fast, charging the node. The drawn RCM measures 37.09 by 37.24 um
+(1,381 um2, aspect 1.00), passes DRC and LVS, and carries 735 fF of
+extracted wiring (rcm.area_um2 and rcm.wiring_fF of the same run). The
+crossings of the ranges are recorded in the corner crossing record; they
+were not rerun on this circuit. The datasheet (doc/datasheet.rst) gives the
+ports, modes, timing and every figure with its netlist, the model record
+(doc/model.rst) the model's parameters at each corner of an earlier run.
+The release runs (`signoff run --release`) were not made on this commit.
 
 ## 2 Getting started
 
@@ -150,7 +159,7 @@ The following table lists where each part lives.
 | rtl/ | the frame sequencer |
 | flow/ | the sequencer's script through the stock OpenROAD flow, its SDC and settings |
 | benches/ | one ngspice deck per row, the model bench and its block decks (model/), the sequencer's testbenches, the shared fixture and measurement scripts |
-| signoff/ | the locked limits, the two configurations and the pending list |
+| signoff/ | the locked limits, the four configurations (toktally, rcm, and comparator and pixel for the blocks drawn next) and the pending list |
 | sweeps/ | the corners at the crossings of the ranges, outside CI |
 | tests/ | measurement and model tests (cases/) and planted faults (faults/) |
 | doc/ | datasheet, model record, design review, failures, CI time, mode race and corner crossing records, pictures and their plot scripts (plots/) |

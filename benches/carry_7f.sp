@@ -29,7 +29,7 @@ save v(sense) v(vref) v(vdd) v(vdd_bench) v(xdut.spike) v(xdut.xrst.reset_b) v(x
 + v(xdut.xrcm.xslice4_b) v(xdut.xrcm.xslice5_b) v(xdut.xrcm.xslice6_b) v(xdut.xrcm.xslice7_b)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 let t_end = 2u
-let t_max = 2n
+let t_max = 20n
 .include run.ctl
 
 let t_from = 200n

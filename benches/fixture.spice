@@ -4,6 +4,12 @@
 * The deck that includes this file drives gr_in, pd_in, read_in, write_in,
 * te_b_in and d0_in to d7_in, and hangs its photocurrent on sense.
 
+* solver
+* KLU cuts a whole-pixel run by about 15% against Sparse 1.3 with the same
+* figures. It breaks .noise, so the noise deck, which does not include this
+* file, names Sparse 1.3.
+.options klu
+
 * supplies
 * Only vdd feeds the pixel. Every kit cell of the bench sits on vdd_bench,
 * so that the pixel's current is measured alone.

@@ -27,7 +27,7 @@ iph   sense 0  pwl(0 0  {t_gr} 0  {t_gr + 1n} {iph_lo}  {t_step} {iph_lo}  {t_st
 save v(sense) v(vref) v(vdd) v(vdd_bench) v(xdut.spike) v(xdut.xrst.reset_b)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 let t_end = 5.4u
-let t_max = 2n
+let t_max = 20n
 .include run.ctl
 
 let t_from  = 200n

@@ -37,7 +37,7 @@ vrd   read_in  0  0
 save i(vforce) i(vdiode) i(vswitch)
 * Always from an operating point: a uic start stalls at 85 C and 1.08 V, and
 * the idle chain and the forced nodes have one operating point.
-tran 1n 1u 0 2n
+tran 1n 1u 0 20n
 meas tran i_switch avg i(vswitch) from=0.8u to=1u
 meas tran i_node avg i(vforce) from=0.8u to=1u
 meas tran i_diode avg i(vdiode) from=0.8u to=1u

@@ -30,7 +30,7 @@ iph   sense    0  0
 .control
 save v(vdd_bench) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 let t_end = 1.8u
-let t_max = 2n
+let t_max = 20n
 .include run.ctl
 
 let errors = 0

@@ -27,7 +27,9 @@ iph   sense 0  pwl(0 0  {t_gr} 0  {t_gr + 1n} {iph})
 save v(sense) v(vref) v(vdd) v(vdd_bench) v(xdut.spike) v(xdut.xrcm.phase_w)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 * undisturbed run
-let t_end = 600n
+* It ends after the first spike, the only one that it measures, before the
+* second starts at any corner.
+let t_end = 420n
 let t_max = 2n
 .include run.ctl
 let half = 0.5 * vecmax(v(vdd))

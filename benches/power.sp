@@ -21,7 +21,7 @@ iph   sense 0  pwl(0 0  {t_gr} 0  {t_gr + 1n} {iph}  {t_stop} {iph}  {t_stop + 1
 .control
 save v(vdd) v(vc) v(xdut.spike) i(vdd) i(vvc)
 let t_end = 5.0u
-let t_max = 2n
+let t_max = 20n
 .include run.ctl
 
 let t_from = 200n

@@ -8,6 +8,9 @@
 
 .param t_word = 2.1u
 
+* KLU, as in the pixel's fixture
+.options klu
+
 * supplies
 * Only vdd feeds the RCM. Every kit cell of the bench sits on vdd_bench.
 vdd       vdd       0  {vdd}
@@ -69,6 +72,8 @@ save v(vdd) v(vdd_bench) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(xrcm.xslice7.b) v(xrcm.xslice0.a) v(xrcm.xslice1.a) v(xrcm.xslice2.a)
 + v(xrcm.xslice3.a) v(xrcm.xslice4.a) v(xrcm.xslice5.a) v(xrcm.xslice6.a)
 + v(xrcm.xslice7.a)
+* A longer maximum step (5 to 20 ns) stopped the run at 'timestep too
+* small' on a spike's edge, so this bench keeps 1 ns.
 tran 0.1n 6.3u 0 1n
 
 * words read, each against preload plus eight

@@ -34,7 +34,7 @@ iph   sense    0  0
 .control
 save v(vdd) v(vdd_bench) v(pd) v(vbn) v(sense) v(vref) v(xdut.spike) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 let t_end = 1.6u
-let t_max = 2n
+let t_max = 20n
 .include run.ctl
 
 let half = 0.5 * vecmax(v(vdd))

@@ -2,8 +2,9 @@
 * -----------------------------------------------------------------------------
 * The bias line starts at 0 V with its generator off in power-down. With
 * power_down and gr high, a bench switch holds the node offset_mv above the
-* threshold for 2 us, long enough for the comparator's inner nodes to settle
-* at their power-down levels, and opens 30 ns before power_down falls. No
+* threshold for 2 us, by which the comparator's tail node has settled to
+* within 3 mV of its level after 6 us, and opens 30 ns before power_down
+* falls. No
 * light falls on the node, so the count must not move. margin_mv is the
 * node's lowest level above the threshold after the release.
 
@@ -15,9 +16,10 @@
 .param offset_mv = 5
 .param t_gr      = 200n
 .param t_wake    = 2.4u
-.param t_stop    = 3.3u
-.param t_read    = 3.45u
+.param t_stop    = {t_wake + 900n}
+.param t_read    = {t_wake + 1050n}
 .csparam preload = {preload}
+.csparam t_wake_at = {t_wake}
 
 * bench switch that sets the node
 .param offset       = {offset_mv}
@@ -35,23 +37,25 @@ iph   sense    0  0
 
 .control
 save v(vdd) v(vdd_bench) v(pd) v(sense) v(vref) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-let t_end = 3.6u
-let t_max = 2n
++ v(vbn) v(xdut.xcmp.tail) v(xdut.xcmp.tail_gate) v(xdut.xcmp.diode) v(xdut.xcmp.out) v(xdut.xcmp.decide)
+let t_end = t_wake_at + 1.2u
+let t_max = 20n
 .include run.ctl
 
 let half = 0.5 * vecmax(v(vdd))
 meas tran t_release when v(pd)=$&half fall=1
-let t_gr_fall = 3.3u
+let t_gr_fall = t_wake_at + 900n
 meas tran lowest min v(sense) from=$&t_release to=$&t_gr_fall
 meas tran threshold find v(vref) at=$&t_release
 let margin_mv = (lowest - threshold) * 1e3
 
 let expect = preload
-let tread  = 3.58u
+let tread  = t_wake_at + 1.18u
 .include readout.ctl
 let errors = abs(count - expect)
 echo "errors = $&errors"
 echo "margin_mv = $&margin_mv"
+.include wake_levels.ctl
 .endc
 
 .end

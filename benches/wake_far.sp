@@ -15,9 +15,10 @@
 .param iph       = {iph_5mhz}
 .param t_gr      = 200n
 .param t_wake    = 2.4u
-.param t_stop    = 3.3u
-.param t_read    = 3.45u
+.param t_stop    = {t_wake + 900n}
+.param t_read    = {t_wake + 1050n}
 .csparam preload = {preload}
+.csparam t_wake_at = {t_wake}
 
 * bench switch that sets the node
 .param preset_level = {vref - 0.3}
@@ -34,8 +35,9 @@ iph   sense    0  pwl(0 0  {t_gr} 0  {t_gr + 1n} {iph}  {t_stop} {iph}  {t_stop 
 
 .control
 save v(vdd) v(vdd_bench) v(pd) v(sense) v(xdut.spike) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-let t_end = 3.6u
-let t_max = 2n
++ v(vbn) v(xdut.xcmp.tail) v(xdut.xcmp.tail_gate) v(xdut.xcmp.diode) v(xdut.xcmp.out) v(xdut.xcmp.decide)
+let t_end = t_wake_at + 1.2u
+let t_max = 20n
 .include run.ctl
 
 let half = 0.5 * vecmax(v(vdd))
@@ -45,13 +47,14 @@ let pulse_wave  = v(xdut.spike)
 let pulse_level = half
 .include periods.ctl
 
-let t_to  = 3.45u
-let tread = 3.58u
+let t_to  = t_wake_at + 1050n
+let tread = t_wake_at + 1.18u
 .include count.ctl
 echo "errors = $&miscount"
 echo "spikes = $&spike_count"
 echo "first_ns = $&first_ns"
 echo "period_error_pct = $&period_error_pct"
+.include wake_levels.ctl
 .endc
 
 .end

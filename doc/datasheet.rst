@@ -353,9 +353,37 @@ The reset switch leaks 33.9 pA at ff, 1.08 V and 85 C, a crossing of the
 ranges outside the stretch row's corner (corner crossing record, section
 4). The stretch row gates nothing.
 
-The power-down current at fast is 31.0 nA with 0x00 stored and 33.3 nA
-with 0xFF, against the 50 nA limit and a 30 nA design target that is not
-met. No device stands alone across the supply in power-down in the RCM:
+The power-down current at fast is 31.05 nA with 0x00 stored and
+34.41 nA with 0xFE, the two words that bound it, against the 50 nA limit
+and a 30 nA design target that is not met.
+
+A slice's leakage depends on its bit and on its carry in, which is high
+only when every lower bit is one (bit 0's always is). Over a low carry in a
+stored one leaks most: its carry gate's NMOS stack then has one device on
+and one off, so the off device takes the whole supply with no stack effect,
+while a zero leaves both off. The increments in the following table come
+from the powerdown bench at fast holding six words (three runs of this
+bench with the words set by --at first_word and --at second_word, on
+2026-12-23, before the CI run named in the README). Every one of the six
+words reads 30.70 nA plus the increments of its eight slices, within
+0.01 nA.
+
+=============================================  ==============
+Slice state                                    Against a zero
+                                               over a low
+                                               carry in, nA
+=============================================  ==============
+One, carry in low                              +0.48
+One, carry in high                             +0.33
+Zero, carry in high (bit 0, or above ones)     +0.35
+=============================================  ==============
+
+The six words read 31.05 nA (0x00), 31.38 (0x01), 31.53 (0x80), 33.34
+(0xFF), 33.36 (0x7F) and 34.41 nA (0xFE). A zero in bit 0 over its
+always-high carry in leaks 0.02 nA more than a one, and every higher slice
+then sees a low carry in, where a one leaks most, so 0xFE is the largest
+word. The smallest is 0x00, the only word whose slices above bit 0 all hold
+a zero over a low carry in. No device stands alone across the supply in power-down in the RCM:
 the sum gate sits behind a stacked header and footer that sleep (the
 pixel's hold) turns off, and every other off path is a stack of two. The
 blocks' own shares at fast are given in the following table, from a copy of

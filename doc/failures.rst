@@ -399,3 +399,64 @@ on the schematic of the counter memory, on 2026-12-23. They were not kept.
      - The fixture gives both their idle levels as initial values, as it
        does for the other latches.
 
+8 Simulation time
+=================
+
+The figures of this section come from copies of the benches' decks run at
+slow on 2026-12-23 while the sign-off was made cheaper, with ngspice's own
+count of time points, and from the benches as committed where a bench is
+named. They were not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A 20 ns maximum step in place of 2 ns cut the carry bench by only
+       2% of its time points (11,792 against 12,232 accepted)
+     - A spike takes about 1,000 accepted points at steps of 2 to 15 ps
+       over some 30 ns, as the write, the carry, A's update and the reset
+       follow one another, whatever the maximum step. Only the quiet ramps
+       are bounded by it.
+     - Kept, with KLU: the mismatch sample fell from 5,181 to 4,072
+       accepted points and its time by 24%. The benches' fixed events
+       (start, write, window and read) and their spikes set the rest.
+   * - A charge tolerance of 1e-15 C halved the time points, and a
+       truncation factor (trtol) of 14 cut them by a fifth, but both
+       stopped a mismatch sample at 'timestep too small' on the
+       photodiode's junction during a reset
+     - The reset pulls the sense node through 0.3 V in about a
+       nanosecond, and a looser tolerance lets the step run past it.
+     - Both stay at their values (chgtol 1e-16, trtol 7), with reltol
+       1e-4.
+   * - The counter memory's own bench stopped at 'timestep too small' on
+       its spike input with a maximum step of 5, 10 or 20 ns, with KLU or
+       Sparse 1.3
+     - Not found. Each stop came at a spike's rising edge from its source,
+       at 1.1 to 5.5 us depending on the step and the solver, and none
+       came at 1 ns.
+     - rcm.sp keeps 1 ns, with KLU.
+   * - Presetting the mismatch sample's node 60 mV above VREF, opened
+       100 ns after gr rose, made the sample slower, not faster, and moved
+       its rate by 1%
+     - At a 20 ns step the first ramp costs some 40 points, less than the
+       switch's two edges, and the switch's junctions add capacitance to
+       the node.
+     - The mismatch sample keeps its ramp from VC and no switch on the
+       node.
+   * - A power-down run of 0xFF as the first word of the bench reported one
+       wrong bit although the word read back was 0xFF
+     - readout.ctl compared each bit with floor() of the expected word, and
+       a word passed to the bench as 255.0 arrived as 254.99999999999997.
+     - The expected word is rounded before its bits are taken, with a
+       test case just under 165.
+   * - wake_far with its power-down held for 24 us found its second and
+       third spikes at the time of the first, and stopped on a division by
+       zero
+     - periods.ctl started each search 1 ps after the last crossing, and
+       at 24 us that picosecond fell below the printed time's resolution.
+     - The search starts 1 ns after the last crossing, with a test case at
+       24 us.
+

@@ -43,9 +43,9 @@ the edge, spike delay and phase_w width on both sides of each decision point
 and every run below them. A count error or a runt in any run makes the
 target fail.
 
-CI runs the edge times -40, -5, 5 and 10 ns of each sweep, and -2.402 ns at
+CI runs the edge times -40, -5, 5 and 10 ns of each sweep, and -2.480 ns at
 slow with gr falling, which is the spike side of the last decision point
-found (section 2.3).
+found (section 2.4).
 
 2.2 Full sweep at commit 7876dcd
 --------------------------------
@@ -423,10 +423,40 @@ width beside the undisturbed one.
      - 5.12
      - 5.12
 
-CI keeps the edge -2.402 ns at slow with gr falling (row mode_race_decision).
+CI kept the edge -2.402 ns at slow with gr falling (row mode_race_decision)
+until the solver change of section 2.4.
 A spike that the mutex grants late starts up to 0.66 ns late and is still
 full width, so no runt reaches the counter memory on either side of the
 decision.
+
+2.4 Decision point after the solver change
+------------------------------------------
+
+KLU replaced Sparse 1.3 in every transient deck, and the undisturbed first
+run of the bench now ends at 420 ns, after its only measured spike, in
+place of 600 ns. Both change the step history of the two runs by more than
+the 10 ps bracket, so the sweep at slow with gr falling was bisected again
+on 2026-12-23, on the working tree of this change with both in place and
+the 2 ns maximum step kept, with the command below (four processes in
+place of one, which changes no run). Its record was
+build/mode_race/decisions_slow_0.txt. It took 25 runs, and none gave a
+count error or a runt.
+
+::
+
+    python3 benches/race_bisect.py --corners slow --which 0 \
+        --edges-ns -40 -30 -20 -10 -5 0 2 5 10 --tolerance-ps 10 --jobs 4 \
+        --runs build/work/race/bisect_slow_0 \
+        --record build/mode_race/decisions_slow_0.txt
+
+The decision point moved by 76 ps, from between -2.412 and -2.402 ns to
+between -2.488 and -2.480 ns. On the spike side the spike starts 0.457 ns
+late and phase_w is 6.11 ns against an undisturbed 6.10 ns, so the
+granted spike is still full width. The old CI edge, -2.402 ns, now lies
+78 ps on the spike side, where the spike is only 0.098 ns late, so CI now
+runs -2.480 ns (row mode_race_decision). The other three sweeps (slow with
+power_down rising, and fast) were not bisected again, and section 2.3 keeps
+their last brackets, which CI does not use.
 
 3 Power-down during a spike
 ===========================

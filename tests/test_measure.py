@@ -74,6 +74,7 @@ class Readout(unittest.TestCase):
         self.assertEqual(errors, [])
         self.assertEqual(figures["wrong_same"], 0)
         self.assertEqual(figures["wrong_swapped"], 8)
+        self.assertEqual(figures["wrong_inexact"], 0)
         self.assertEqual(figures["early_count"], 0x5A)
 
 
@@ -138,6 +139,9 @@ class Periods(unittest.TestCase):
         self.assertAlmostEqual(figures["a_error_pct"], 5.0, delta=0.1)
         self.assertAlmostEqual(figures["b_error_pct"], 5.0, delta=0.1)
         self.assertAlmostEqual(figures["b_second_ns"], 210.0, delta=0.2)
+        # the same train 24 us later
+        self.assertAlmostEqual(figures["c_first_ns"], 40.0, delta=0.2)
+        self.assertAlmostEqual(figures["c_error_pct"], 5.0, delta=0.1)
 
     def test_too_few_pulses_fails(self):
         _, errors = run_case("periods_short_case")

@@ -419,7 +419,7 @@ C {devices/lab_pin.sym} 1020 2600 0 0 {name=l232 lab=busy}
 C {devices/lab_pin.sym} 1060 2630 0 1 {name=l233 lab=settle1_stack}
 C {devices/lab_pin.sym} 1060 2600 0 1 {name=l234 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2720 0 0 {name=MN34 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {L 4, starves the fall: 13 ns at slow} 50 2660 0 0 0.15 0.15 {}
+T {L 4, starves the fall: hold released 13 to 19 ns after gr} 50 2660 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 2690 0 1 {name=l235 lab=settle1_stack}
 C {devices/lab_pin.sym} -20 2720 0 0 {name=l236 lab=busy}
 C {devices/lab_pin.sym} 20 2750 0 1 {name=l237 lab=vss}

@@ -320,25 +320,25 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=l194 lab=write_en_b}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l195 lab=vss}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l196 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPxwc l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {withholds phase_w at 0xFF} 50 1340 0 0 0.15 0.15 {}
+T {withholds phase_w at 0xFF; width of the MPxwa stack it joins} 50 1340 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l197 lab=xw1}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l198 lab=saturate_on}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l199 lab=xw2}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l200 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 1400 0 0 {name=MPxwd l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {withholds phase_w at 0xFF} 370 1340 0 0 0.15 0.15 {}
+T {withholds phase_w at 0xFF; width of the MPxwa stack it joins} 370 1340 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 340 1370 0 1 {name=l201 lab=xw1}
 C {devices/lab_pin.sym} 300 1400 0 0 {name=l202 lab=carry7}
 C {devices/lab_pin.sym} 340 1430 0 1 {name=l203 lab=xw2}
 C {devices/lab_pin.sym} 340 1400 0 1 {name=l204 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1400 0 0 {name=MNxwc l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {withholds phase_w at 0xFF} 690 1340 0 0 0.15 0.15 {}
+T {withholds phase_w at 0xFF; width of MNxwa} 690 1340 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 660 1370 0 1 {name=l205 lab=xw}
 C {devices/lab_pin.sym} 620 1400 0 0 {name=l206 lab=saturate_on}
 C {devices/lab_pin.sym} 660 1430 0 1 {name=l207 lab=xwfull}
 C {devices/lab_pin.sym} 660 1400 0 1 {name=l208 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 1400 0 0 {name=MNxwd l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {withholds phase_w at 0xFF} 1010 1340 0 0 0.15 0.15 {}
+T {withholds phase_w at 0xFF; width of MNxwa} 1010 1340 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 980 1370 0 1 {name=l209 lab=xwfull}
 C {devices/lab_pin.sym} 940 1400 0 0 {name=l210 lab=carry7}
 C {devices/lab_pin.sym} 980 1430 0 1 {name=l211 lab=vss}

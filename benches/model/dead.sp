@@ -32,7 +32,7 @@ iph   sense    0  pwl(0 0  {t_open} 0  {t_open + 1n} {iph})
 
 .control
 save v(sense) v(vdd) v(xdut.xrst.reset_b)
-let t_max   = 2n
+let t_max   = 20n
 let t_start = 310n
 
 * 300 pA

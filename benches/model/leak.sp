@@ -22,7 +22,7 @@ vrd   read_in  0  0
 .control
 save i(vforce) i(vdd)
 * from an operating point, as the leakage bench
-tran 1n 1u 0 2n
+tran 1n 1u 0 20n
 meas tran i_node avg i(vforce) from=0.8u to=1u
 meas tran i_supply avg i(vdd) from=0.8u to=1u
 let leak_pa = i_node * 1e12

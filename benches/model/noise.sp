@@ -13,6 +13,9 @@
 
 .include ../comparator_alone.spice
 
+* KLU breaks .noise in ngspice, so this deck keeps Sparse 1.3.
+.options sparse
+
 bloop     loop      0  v = {vtrip} + v(fire_raw) - {vdd / 2}
 rloop     loop      sense  1g
 cloop     sense     ac_in  1

@@ -25,7 +25,9 @@ iph   sense 0  pwl(0 0  {t_gr} 0  {t_gr + 1n} {iph}  {t_stop} {iph}  {t_stop + 1
 save v(sense) v(vref) v(vdd) v(vdd_bench) v(xdut.spike)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 let t_end = 2.8u
-let t_max = 20n
+* A 20 ns step stopped 3 of the 60 samples at 'timestep too small' on the
+* node's reset, so this bench keeps 2 ns.
+let t_max = 2n
 .include run.ctl
 
 let t_from = 200n

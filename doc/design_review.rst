@@ -482,3 +482,86 @@ taken up by later work, named by its subject.
        a starved delay in mode_decode, once the tail current has settled.
        The model's part is open, taken up with the model's checks.
      - window_start_step at every corner (at most 10 mV).
+
+7 Review of the landing that redrew the counter memory
+======================================================
+
+The landing of commit 654b3dc was reviewed by rerunning CI from a clean
+clone with an empty HOME, running six bench variants that CI does not run,
+and reading the plan's new CI budget and the work order drawn from it. Its
+findings are given in the following table, with the failing cases as the
+reviewers gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F32
+     - The sign-off costs 465 to 490 CPU-minutes, about four hours on a
+       2-core machine against CI's 120-minute limit.
+     - High
+     - KLU in every transient deck; a 20 ns maximum step on the benches
+       without a race; the race benches' undisturbed runs end after their
+       one measured spike; rows and planted faults are queued longest
+       first. Not met: the run took CI_CPU CPU-minutes against the 240,
+       because a spike, a column write, a window edge and a read each take
+       hundreds to a thousand time points at steps of picoseconds whatever
+       the maximum step, and every row keeps its events.
+     - The CI time record, sections 2 and 4.
+   * - F33
+     - powerdown.sp held 0x00 and 0xFF as the words that leak most, but
+       0x7F leaks 33.36 nA against 0xFF's 33.30 nA at fast.
+     - Low
+     - Each slice's leakage was measured by its bit and its carry in, and
+       the bench now holds 0x00 and 0xFE, the words that bound the
+       current.
+     - powerdown_current and powerdown_retention at fast on both words;
+       the per-slice increments in the datasheet, section 6.
+   * - F34
+     - A preset node a few mV above VREF can start a mismatch sample below
+       its own trip level and count a burst of spikes.
+     - High
+     - No preset is used. A preset 60 mV above VREF was tried: at a 20 ns
+       step it saved no time and its switch's junctions moved the rate by
+       1%, so the sample keeps its whole first ramp from VC.
+     - The mismatch row's 60 samples, from VC as before; the trial in the
+       design failure record, section 8.
+   * - F35
+     - KLU, a longer step or a preset moves the race rows off their
+       bisected decision point.
+     - High
+     - mode_race, pd_race and sat_edge keep a 2 ns maximum step and no
+       preset. The decision point was bisected again after the change and
+       moved by 76 ps, so CI runs the new edge, -2.480 ns.
+     - mode_race_decision; the mode race record, section 2.4.
+   * - F36
+     - A shorter power-down hold would leave the comparator's inner nodes
+       unsettled at the wake rows' release.
+     - Medium
+     - Every hold keeps its length. wake_above and wake_far run at a
+       20 ns maximum step, and print the inner nodes at the release.
+       pd_race keeps 2 ns through its hold, since ngspice holds one
+       maximum step for a whole transient.
+     - The inner nodes at the release against a hold ten times longer, at
+       slow and fast, in the CI time record, section 5.
+   * - F37
+     - Block runs without the counter memory's load on the spike net would
+       give another dead time at 5 nA, which the agreement row cannot see.
+     - Medium
+     - The model bench's block runs keep the whole extracted pixel, so
+       the spike net carries its real load, at a 20 ns maximum step.
+     - The model's dead time at 5 nA beside the pixel's at every corner,
+       and slow_chain_model's linearity, in the model record, section 5.
+   * - F38
+     - KLU in the configuration's shared options would reach the noise
+       bench, which it breaks.
+     - Medium
+     - KLU is selected in the transient decks (the pixel's fixture and the
+       counter memory's bench). The noise deck names Sparse 1.3.
+     - noise_uv at every corner against the CI run of commit 654b3dc, in
+       the model record, section 5.

@@ -459,4 +459,14 @@ named. They were not kept.
        at 24 us that picosecond fell below the printed time's resolution.
      - The search starts 1 ns after the last crossing, with a test case at
        24 us.
+   * - With a 20 ns maximum step, 3 of the 60 mismatch samples (25, 43 and
+       48) stopped at 'timestep too small' on the photodiode's junction or
+       on vc during a reset, in the CI run of commit ccbe73f
+     - As with the looser tolerances above, a long step on the ramp before
+       the crossing leaves the reset's steep fall without a converging
+       step. Sparse 1.3 at 20 ns stopped sample 48 alone, KLU at 2 ns none
+       of the three.
+     - The mismatch bench keeps 2 ns, with KLU, and all 60 samples ran
+       through at 2 ns before the next CI run. Every other bench at 20 ns
+       ran through at every corner in the same CI run.
 

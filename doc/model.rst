@@ -114,9 +114,9 @@ MODEL_RUN=build/work/me/model3/spec/model`).
 3 Step of the transistor run
 ============================
 
-The transistor run at 1 nA covers two periods of about 8 us, and every
-other whole-pixel bench runs at a 2 ns maximum step. Its period at typ at
-four maximum steps is given in the following table. The 2, 20 and 50 ns
+The transistor run at 1 nA covers two periods of about 8 us. When it was
+set up, every other whole-pixel bench ran at a 2 ns maximum step. Its
+period at typ at four maximum steps is given in the following table. The 2, 20 and 50 ns
 rows come from the composed deck of the typ run of build/work/me/model1,
 run again with ngspice at each step, and the 10 ns row from the bench with
 MODEL_PIXEL_STEP=10n (build/work/me/model10n). The times are wall times on
@@ -136,7 +136,8 @@ time, so the bench uses 20 ns. Beyond it the run is no faster, because the
 spikes and the reset set the step. The same trial on four mismatch samples
 at slow (10 ns against 2 ns, build/work/me/mm10 and mm2) changed the rate
 by 0.02% and saved no time, because the mismatch bench's column write,
-spikes and readout set its step, so the other benches keep 2 ns.
+spikes and readout set its step. The benches without a race now run at
+20 ns as well, with KLU (CI time record, section 3).
 
 4 Transistor pixel at the linearity currents
 ============================================

@@ -260,8 +260,8 @@ schematics with estimated wire loads and the RCM from its extracted layout
 1.08 V, -20 C, worst-case passives), fast (ff, 1.32 V, 85 C, best-case
 passives), sf (1.08 V, -20 C) and fs (1.08 V, 85 C), with VC = 0.95 V and
 VREF = 0.65 V at each. Every figure of this section and of sections 7 and
-9 was made by the CI run of commit 654b3dc on 2026-12-23 (`bash .ci/run` on
-a clean clone with an empty HOME, 73.1 minutes of wall time), which ended in
+9 was made by the CI run of commit af7b9fe on 2026-12-24 (`bash .ci/run` on
+a clean clone with an empty HOME, 49.3 minutes of wall time), which ended in
 SIGNOFF PASS toktally and SIGNOFF PASS rcm.
 
 The counting and memory rows are given in the following table.
@@ -291,13 +291,13 @@ Row                                           Limit          Worst      Corner  
 ============================================  =============  =========  ======  ========================
 Comparator offset sigma, 60 samples           6 mV           4.06 mV    fs      schematic
 Power at 1.17 MHz firing                      8 uW           3.92 uW    typ     schematic, RCM extracted
-Power-down current, 0x00 or 0xFF stored       50 nA          33.3 nA    fast    schematic, RCM extracted
-Bits changed after 100 us, 0x00 and 0xFF      0 bits         0          fast    schematic, RCM extracted
+Power-down current, 0x00 or 0xFE stored       50 nA          34.4 nA    fast    schematic, RCM extracted
+Bits changed after 100 us, 0x00 and 0xFE      0 bits         0          fast    schematic, RCM extracted
 Wake-up, 20 mV of overdrive                   500 ns         82.3 ns    slow    schematic, RCM extracted
 Count after wake-up minus (preload + 1)       0 counts       0          slow    schematic, RCM extracted
 Reset switch leakage (stretch row)            10 pA          1.56 pA    fast    schematic
 Linearity, 300 pA to 5 nA                     3%             2.03%      slow    model
-Model against transistors, period at 1 nA     3%             0.132%     fs      model against RCM extracted
+Model against transistors, period at 1 nA     3%             0.115%     fs      model against RCM extracted
 ============================================  =============  =========  ======  ========================
 
 The project's own rows, which hold the design's margins, are given in the
@@ -387,8 +387,9 @@ a zero over a low carry in. No device stands alone across the supply in power-do
 the sum gate sits behind a stacked header and footer that sleep (the
 pixel's hold) turns off, and every other off path is a stack of two. The
 blocks' own shares at fast are given in the following table, from a copy of
-that run's powerdown deck with the pixel's supply split by block (not
-kept).
+the powerdown deck of the CI run of commit 654b3dc, which held 0x00 and
+0xFF, with the pixel's supply split by block (not kept). It was not rerun
+with 0xFE.
 
 =====================  ========  ========
 Block                  0x00, nA  0xFF, nA
@@ -444,7 +445,7 @@ during a spike rows (pd_race) show.
 
 The RCM is drawn by one Magic script (layout/rcm.tcl) from the kit's device
 generators as a block of the pixel tile. It measures 37.09 by 37.24 um
-(1,381.2 um2, aspect 1.004, the rcm.area_um2 figure of the CI run of commit 654b3dc), holds
+(1,381.2 um2, aspect 1.004, the rcm.area_um2 figure of the CI run of commit af7b9fe), holds
 522 transistors (the schematic's 521, with the driver's 1 um phase_a PMOS
 drawn as two fingers), passes the kit's DRC and LVS in that run, and
 carries 735 fF of extracted wiring capacitance (rcm.wiring_fF of the

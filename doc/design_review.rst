@@ -508,11 +508,12 @@ reviewers gave them.
      - KLU in every transient deck; a 20 ns maximum step on the benches
        without a race; the race benches' undisturbed runs end after their
        one measured spike; rows and planted faults are queued longest
-       first. Not met: the run took CI_CPU CPU-minutes against the 240,
+       first. Not met: the run took 322 CPU-minutes against the 240,
        because a spike, a column write, a window edge and a read each take
        hundreds to a thousand time points at steps of picoseconds whatever
        the maximum step, and every row keeps its events.
-     - The CI time record, sections 2 and 4.
+     - The CI time record, sections 2, 4 and 6, and the ci_time item of
+       signoff/pending.
    * - F33
      - powerdown.sp held 0x00 and 0xFF as the words that leak most, but
        0x7F leaks 33.36 nA against 0xFF's 33.30 nA at fast.

@@ -171,3 +171,41 @@ Current, nA  Pixel, kHz  Model, kHz  Model error, %
 The transistor pixel's linearity by the same definition is 1.647%, against
 the model's 1.616%. The model is slow by 0.006 to 0.040% over the range.
 The other corners were not run this way.
+
+5 Block runs, dead time and noise
+=================================
+
+The model bench's block runs keep the whole extracted pixel, so the spike
+net carries the counter memory's real load, and its dead time and leakage
+decks now run at a 20 ns maximum step with KLU (CI time record, section 3).
+The noise deck names Sparse 1.3, because KLU breaks .noise. The figures of
+this section come from the CI run of commit af7b9fe.
+
+The model's dead time at 5 nA is timed from the trip level and the dead
+time bench's from VREF, so the bench's figure also holds the ramp from
+VREF down to the trip level, (VREF - VTRIP) C / (5 nA - Ileak). With that
+share taken off, the two must agree within 1.5 ns. They are given in the
+following table.
+
+======  ===============  ===============  ===========  ===========
+Corner  deadtime, ns     model, ns        Share, ns    Residual, ns
+======  ===============  ===============  ===========  ===========
+typ     32.51            28.65            4.36         -0.50
+slow    34.02            32.49            2.05         -0.52
+fast    34.98            28.24            7.21         -0.47
+sf      30.77            28.64            2.59         -0.46
+fs      37.11            31.53            6.72         -1.14
+======  ===============  ===============  ===========  ===========
+
+The residual, 0.5 ns and 1.1 ns at fs, is the difference between the two
+benches' preset levels and the node's capacitance at the two levels, well
+below the 10 ns that moves linearity by about 0.5%.
+
+The planted fault slow_chain_model (the width timer's gate loads drawn
+10 um long) moved the model's linearity to 2.62 to 5.06% over the five
+corners in the same run, above the 3% limit at three of them and most at
+slow, 5.06%, 2.06 points over it, so the sign-off caught it on the
+linearity row. The
+comparator's input noise from the Sparse 1.3 deck is 115.9, 83.33, 152.8,
+95.0 and 141.7 uV rms at typ, slow, fast, sf and fs, equal to the CI run
+of commit 654b3dc to the digits of the datasheet's noise table.

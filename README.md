@@ -37,13 +37,15 @@ switched by run gives the charge back.
 The comparator, mode_decode and reset_chain are simulated from their
 schematics with estimated wire loads, and the RCM from its extracted layout
 (capacitance only) in every pixel bench. Every figure below was made by the
-CI run of commit 654b3dc on 2026-12-23 (`bash .ci/run` on a clean clone with
-an empty HOME and the shared folder beside it, 73.1 minutes of wall time,
-exit 0), whose reports are build/signoff/toktally and build/signoff/rcm.
-Its verdicts were SIGNOFF PASS toktally (51 of 51 rows, 4 of 4 planted
-faults), SIGNOFF PASS rcm, and SIGNOFF OPEN comparator and SIGNOFF OPEN
+CI run of commit af7b9fe on 2026-12-24 (`bash .ci/run` on a clean clone with
+an empty HOME and the shared folder beside it, 49.3 minutes of wall time and
+322 CPU-minutes, exit 0), whose reports are build/signoff/toktally and
+build/signoff/rcm. Its verdicts were SIGNOFF PASS toktally (52 of 52 rows,
+4 of 4 planted faults), SIGNOFF PASS rcm, and SIGNOFF OPEN comparator and SIGNOFF OPEN
 pixel, whose blocks are not drawn yet and stand in signoff/pending with the
-project's other open items.
+project's other open items. The run's cost misses the project's aim of 240
+CPU-minutes and 30 minutes on 8 cores; the CI time record gives each
+bench's share and the reasons, and the item stands in signoff/pending.
 
 The following table gives the worst value of each row of the specification
 over the corners it runs at (typ, slow, fast, sf and fs unless a corner is
@@ -63,14 +65,14 @@ named).
 | Mismatch, lowest firing rate of 60 samples | at least 1 MHz | 1.178 MHz | slow | extracted RCM |
 | Comparator offset sigma, 60 samples | at most 6 mV | 4.06 mV | fs | schematic |
 | Power at 1.17 MHz firing | at most 8 uW | 3.92 uW | typ | extracted RCM |
-| Power-down current, larger of 0x00 and 0xFF stored | at most 50 nA | 33.3 nA | fast | extracted RCM |
-| Retention of 0x00 and 0xFF after 100 us of power-down | 0 bits | 0 | fast | extracted RCM |
+| Power-down current, larger of 0x00 and 0xFE stored | at most 50 nA | 34.4 nA | fast | extracted RCM |
+| Retention of 0x00 and 0xFE after 100 us of power-down | 0 bits | 0 | fast | extracted RCM |
 | Wake-up with 20 mV of overdrive | at most 500 ns | 82.3 ns | slow | extracted RCM |
 | Count after wake-up | 0 counts | 0 | slow | extracted RCM |
 | Reset switch off current (stretch) | at most 10 pA | 1.56 pA | fast | reset chain alone |
 | RCM alone, 0x7C and 0xFC counted through both carries | 0 counts | 0 | every corner | extracted RCM |
 | Linearity, 300 pA to 5 nA | at most 3% | 2.03% | slow | model |
-| Model against transistors, period at 1 nA | at most 3% | 0.132% | fs | model against extracted RCM |
+| Model against transistors, period at 1 nA | at most 3% | 0.115% | fs | model against extracted RCM |
 | Sequencer testbench around the model, failed checks | 0 checks | 0 | once | RTL and model |
 | Sequencer outputs unknown after reset | 0 outputs | 0 | once | RTL |
 | Sequencer flow, routing and DRC markers | 0 markers | 0 | once | routed layout |
@@ -87,13 +89,14 @@ The project's own rows are given in the following table.
 | Node at the wake-up release, from VREF - 20 mV | at most 2 mV | 0.65 mV | slow | extracted RCM |
 | Wake with the node 5 and 20 mV above VREF, count change | 0 counts | 0 | slow, fast | extracted RCM |
 | Wake with the node 0.3 V below VREF, count error | 0 counts | 0 | slow, fast | extracted RCM |
-| Wake 0.3 V below VREF, period after the spike against the next | at most 10% | 6.86% | fast | extracted RCM |
+| Wake 0.3 V below VREF, period after the spike against the next | at most 10% | 6.88% | fast | extracted RCM |
 | Node's change over 50 ns after gr rises in the dark | at most 10 mV | 5.17 mV | fast | extracted RCM |
+| gr rising to the reset's release of the node | at most 40 ns | 18.96 ns | fs | extracted RCM |
 | 0xFF carry with saturate high, readout minus 0xFF | 0 counts | 0 | slow, fast | extracted RCM |
 | saturate toggling across spikes at 0xFF, readout error | 0 counts | 0 | slow, fast | extracted RCM |
 | RCM alone, 0xFC and eight spikes with saturate high, minus 0xFF | 0 counts | 0 | every corner | extracted RCM |
 | Mode race: count error, change, runts | 0, 0 to 1, 0 | 0, 0 to 1, 0 | slow, fast | extracted RCM |
-| Mode race at the mutex's decision point (-2.402 ns) | 0 runts | 0 | slow | extracted RCM |
+| Mode race at the mutex's decision point (-2.480 ns) | 0 runts | 0 | slow | extracted RCM |
 | Power-down during a spike: count error, change, wide spikes | 0, 0 to 1, 0 | 0, 1, 0 | slow, fast | extracted RCM |
 | Power-down during a spike: run, hold, node from VC | 10%, 90%, 5 mV | 0.0002%, 100%, 1.01 mV | slow, fast | extracted RCM |
 | Power-down during a spike: second window error, count | 0, at least 1 | 0, 3 | slow, fast | extracted RCM |
@@ -110,11 +113,13 @@ The figures without a row are given in the following table, per corner.
 | B's largest excursion, RCM alone with 5 ns spikes, % of vdd | 6.2 | 14.5 | 6.3 | 5.6 | 7.0 |
 | A's largest drift while it floats, RCM alone, % of vdd | 4.9 | 2.4 | 6.2 | 5.0 | 3.4 |
 
-Power-down current at fast is 31.0 nA with 0x00 stored and 33.3 nA with
-0xFF, against a design target of 30 nA that is not met. Of the 33.3 nA the
-RCM takes 21.9, the mode decoder 6.4, the reset chain 3.0, the comparator
-1.6 and vc 0.5 (a copy of the powerdown deck of that run with the pixel's
-supply split by block, not kept). The node's net leakage (reset switch,
+Power-down current at fast is 31.0 nA with 0x00 stored and 34.4 nA with
+0xFE, the two words that bound it (datasheet, section 6, gives each
+slice's share by its bit and carry in), against a design target of 30 nA
+that is not met. With 0xFF stored, in the CI run of commit 654b3dc, the
+RCM took 21.9 of 33.3 nA, the mode decoder 6.4, the reset chain 3.0, the
+comparator 1.6 and vc 0.5 (a copy of that run's powerdown deck with the
+pixel's supply split by block, not kept). The node's net leakage (reset switch,
 comparator gate and junctions, less the photodiode's own) is +1.71 pA at
 fast, charging the node. The drawn RCM measures 37.09 by 37.24 um
 (1,381 um2, aspect 1.00), passes DRC and LVS, and carries 735 fF of

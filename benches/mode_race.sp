@@ -27,8 +27,8 @@ iph   sense 0  pwl(0 0  {t_gr} 0  {t_gr + 1n} {iph})
 save v(sense) v(vref) v(vdd) v(vdd_bench) v(xdut.spike) v(xdut.xrcm.phase_w)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 * undisturbed run
-* It ends after the first spike, the only one that it measures, before the
-* second starts at any corner.
+* It ends after the first spike, the only one that it measures, and before
+* the second, which comes near 455 ns at slow and fast.
 let t_end = 420n
 let t_max = 2n
 .include run.ctl

@@ -57,8 +57,8 @@ save v(vdd) v(vdd_bench) v(sense) v(xdut.run) v(xdut.hold) v(xdut.fire_raw) v(xd
 + v(xdut.spike) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 
 * undisturbed run
-* It ends after the first spike, the only one that it measures, before the
-* second starts at any corner.
+* It ends after the first spike, the only one that it measures, and before
+* the second, which comes near 455 ns at slow and fast.
 let t_end = 420n
 let t_max = step_max
 .include run.ctl

@@ -7,9 +7,9 @@
 *
 * t_max bounds the step on quiet ramps and holds only. Spikes, writes and
 * reads are stepped by the error control far below it, so most benches use
-* 20 ns. The race benches keep 2 ns, which resolves a phase_w runt shorter
-* than the 5.3 ns pulse and keeps their step history at the bisected
-* decision point.
+* 20 ns. The race benches keep 2 ns, which resolves a runt of the 5 to 6 ns
+* phase_w pulse and keeps their step history at the bisected decision
+* point.
 if start_from_op
   tran 1n $&t_end 0 $&t_max
 else

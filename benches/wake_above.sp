@@ -2,11 +2,14 @@
 * -----------------------------------------------------------------------------
 * The bias line starts at 0 V with its generator off in power-down. With
 * power_down and gr high, a bench switch holds the node offset_mv above the
-* threshold for 2 us, by which the comparator's tail node has settled to
-* within 3 mV of its level after 6 us, and opens 30 ns before power_down
-* falls. No
+* threshold until 30 ns before power_down falls, 2.4 us from the start. No
 * light falls on the node, so the count must not move. margin_mv is the
 * node's lowest level above the threshold after the release.
+*
+* At the release the comparator's tail is still 8 to 13 mV above, and at
+* slow its mirror node 45 mV below, their levels after a hold ten times
+* longer, which changes no count and moves margin_mv by less than 0.05 mV
+* (CI time record, section 5).
 
 .include ../spice/toktally_pixel.spice
 .include fixture.spice

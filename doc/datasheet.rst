@@ -359,9 +359,10 @@ and a 30 nA design target that is not met.
 
 A slice's leakage depends on its bit and on its carry in, which is high
 only when every lower bit is one (bit 0's always is). Over a low carry in a
-stored one leaks most: its carry gate's NMOS stack then has one device on
-and one off, so the off device takes the whole supply with no stack effect,
-while a zero leaves both off. The increments in the following table come
+stored one leaks most. The netlist suggests why: the carry gate's NMOS
+stack then has one device on and one off, so the off device takes the
+whole supply with no stack effect, while a zero leaves both off. That
+path's share was not simulated apart from the rest of the slice. The increments in the following table come
 from the powerdown bench at fast holding six words (three runs of this
 bench with the words set by --at first_word and --at second_word, on
 2026-12-23, before the CI run named in the README). Every one of the six

@@ -17,7 +17,11 @@ ran at once, so their wall times are CPU times too. The flow's own runs use up
 to two threads, so its figure is its wall time.
 
 The whole run took 322 CPU-minutes, rows and faults, from a clean clone,
-and 49.3 minutes of wall time on 8 cores. The CI run of commit 654b3dc
+and 49.3 minutes of wall time on 8 cores. A last CI run of commit 5db0997,
+whose decks differ only in comments, on 2026-12-24 (a clean clone made by
+mktemp beside the shared folder, exit 0, SIGNOFF PASS toktally and rcm)
+took 316 CPU-minutes and 48.7 minutes, read the same way; the tables
+below are those of commit af7b9fe. The CI run of commit 654b3dc
 took about 465 CPU-minutes (401 of rows and about 62 of faults) and 73.1
 minutes.
 

@@ -24,24 +24,35 @@ $(NETLIST)/%.spice: xschem/%.sch
 	    -o $(abspath $(NETLIST)) -N $*.spice $<
 	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "no netlist for $*"; rm -f $@; exit 1; }
 
-# counter memory layout
+# layouts
 # Magic exits 0 after a script error, so the GDS is removed first and must
-# exist afterwards.
+# exist afterwards. The tile reads the blocks' GDS and logs, and writes its
+# LEF and the two by two array beside its GDS.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT  := build/layout
+BLOCKS  := rcm comparator reset_chain mode_decode
 
 .PHONY: layout layout-picture
 
-layout: layout/rcm.tcl
-	@mkdir -p $(LAYOUT)
-	@rm -f $(LAYOUT)/rcm.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rcm.tcl > $(LAYOUT)/rcm.log 2>&1 < /dev/null
-	@test -s $(LAYOUT)/rcm.gds && ! grep -q '^Error' $(LAYOUT)/rcm.log || { tail -5 $(LAYOUT)/rcm.log; exit 1; }
+layout: $(LAYOUT)/toktally_pixel.gds
 
-# picture of the counter memory layout for the documents, outside CI
+$(LAYOUT)/toktally_pixel.gds: $(addprefix $(LAYOUT)/,$(addsuffix .gds,$(BLOCKS)))
+
+$(LAYOUT)/%.gds: layout/%.tcl layout/rows.tcl
+	@mkdir -p $(LAYOUT)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(LAYOUT)/$*.log 2>&1 < /dev/null
+	@test -s $@ && ! grep -q '^Error' $(LAYOUT)/$*.log || { tail -5 $(LAYOUT)/$*.log; exit 1; }
+
+# pictures of the layouts for the documents, outside CI
+LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+PAIR_BOX := 0,0,10.5,3.5
+
 layout-picture: layout
-	klayout -zz -r layout/rcm_png.py -rd gds=$(LAYOUT)/rcm.gds \
-	    -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=doc/rcm_layout.png
+	klayout -zz -r layout/picture.py -rd gds=$(LAYOUT)/rcm.gds -rd lyp=$(LYP) -rd png=doc/rcm_layout.png
+	klayout -zz -r layout/picture.py -rd gds=$(LAYOUT)/toktally_pixel.gds -rd lyp=$(LYP) -rd png=doc/tile_layout.png
+	klayout -zz -r layout/picture.py -rd gds=$(LAYOUT)/comparator.gds -rd lyp=$(LYP) -rd box=$(PAIR_BOX) \
+	    -rd png=doc/comparator_pair.png
 
 # main job: the whole pixel counting at typical
 function-typ: netlists layout
@@ -131,7 +142,7 @@ PLOT_PYTHON := /usr/bin/python3
 CARRY_RUN   := build/plots/carry/spec/carry_7f/slow
 CARRY_WAVES := build/plots/carry_waves
 CARRY_NODES := v(sense) v(vref) v(vdd) v(xdut.spike) \
-               $(foreach bit,0 1 2 3 4 5 6 7,v(xdut.xrcm.xslice$(bit)_b))
+               $(foreach bit,0 1 2 3 4 5 6 7,v(xdut.xrcm_xslice$(bit)_b))
 
 plot-tools:
 	$(PLOT_PYTHON) -c 'import matplotlib' 2> /dev/null || \

@@ -6,7 +6,6 @@
 * it (VC to VREF at the known photocurrent), and B's excursion at every
 * phase_a rise.
 
-.include ../spice/toktally_pixel.spice
 .include fixture.spice
 .include photocurrent.spice
 .include count.spice
@@ -25,8 +24,8 @@ iph   sense 0  pwl(0 0  {t_gr} 0  {t_gr + 1n} {iph}  {t_stop} {iph}  {t_stop + 1
 
 .control
 save v(sense) v(vref) v(vdd) v(vdd_bench) v(xdut.spike) v(xdut.xrst.reset_b) v(xdut.xrcm.phase_a)
-+ v(xdut.xrcm.xslice0_b) v(xdut.xrcm.xslice1_b) v(xdut.xrcm.xslice2_b) v(xdut.xrcm.xslice3_b)
-+ v(xdut.xrcm.xslice4_b) v(xdut.xrcm.xslice5_b) v(xdut.xrcm.xslice6_b) v(xdut.xrcm.xslice7_b)
++ v(xdut.xrcm.xslice0.b) v(xdut.xrcm.xslice1.b) v(xdut.xrcm.xslice2.b) v(xdut.xrcm.xslice3.b)
++ v(xdut.xrcm.xslice4.b) v(xdut.xrcm.xslice5.b) v(xdut.xrcm.xslice6.b) v(xdut.xrcm.xslice7.b)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 let t_end = 2u
 let t_max = 20n

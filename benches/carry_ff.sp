@@ -3,7 +3,6 @@
 * 0xFC is written through the columns, the pixel fires at 5 MHz or more for
 * about seven spikes, and the count is read through the columns.
 
-.include ../spice/toktally_pixel.spice
 .include fixture.spice
 .include photocurrent.spice
 .include count.spice

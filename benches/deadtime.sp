@@ -5,7 +5,6 @@
 * VREF at the slope of that current without a whole ramp from VC. The lead
 * gives the comparator about 400 ns of ramp before the crossing.
 
-.include ../spice/toktally_pixel.spice
 .include fixture.spice
 
 .param preload = 0

@@ -62,10 +62,9 @@ vsattog sat_toggle 0           pulse(0 {saturate_toggle} {t_toggle} 0.5n 0.5n 3.
 * starting values of a uic start elsewhere (benches/run.ctl chooses). The
 * model bench's leakage deck failed its operating point at slow until the
 * saturate latch and the hold delay were given here. The count is
-* random until a column write. The counter memory's inner nets are named as
-* in its extracted netlist (xslice0_b for xslice0.b), which every pixel
-* bench simulates, because signoff renames them only for an instance of the
-* drawn cell at a deck's top level, not inside the pixel. The lines and the
+* random until a column write. Inner nets keep their schematic names, which
+* signoff turns into the extracted tile's flat names (xdut.xrcm.xslice0.b is
+* xdut.xrcm_xslice0_b), and the model bench does the same. The lines and the
 * node start at their levels, because a uic start from 0 V stopped within
 * 2 ns at 85 C and 1.08 V.
 .ic v(vc)={vc} v(vref)={vref} v(sense)={vc}
@@ -73,17 +72,17 @@ vsattog sat_toggle 0           pulse(0 {saturate_toggle} {t_toggle} 0.5n 0.5n 3.
 .ic v(xdut.xdec.side1)={vdd} v(xdut.xdec.side2)={vdd} v(xdut.xdec.grant)=0
 .ic v(xdut.xrst.q)=0 v(xdut.xrst.q_b)={vdd}
 .ic v(xdut.hold)={vdd} v(xdut.xdec.busy)=0 v(xdut.xdec.settle1)={vdd} v(xdut.xdec.settled)=0
-.ic v(xdut.xrcm.xdriver_saturate_d)=0 v(xdut.xrcm.xdriver_saturate_off)={vdd} v(xdut.xrcm.xdriver_saturate_on)=0
+.ic v(xdut.xrcm.xdriver.saturate_d)=0 v(xdut.xrcm.xdriver.saturate_off)={vdd} v(xdut.xrcm.xdriver.saturate_on)=0
 .ic v(xdut.xrcm.phase_w)=0 v(xdut.xrcm.phase_a)={vdd} v(xdut.xrcm.hold)={vdd}
-.ic v(xdut.xrcm.xdriver_xw)=0 v(xdut.xrcm.xdriver_xa)={vdd}
-.ic v(xdut.xrcm.xslice0_b)=0 v(xdut.xrcm.xslice0_bn)={vdd} v(xdut.xrcm.xslice0_fb)=0 v(xdut.xrcm.xslice0_q)=0 v(xdut.xrcm.xslice0_a)=0
-.ic v(xdut.xrcm.xslice1_b)=0 v(xdut.xrcm.xslice1_bn)={vdd} v(xdut.xrcm.xslice1_fb)=0 v(xdut.xrcm.xslice1_q)=0 v(xdut.xrcm.xslice1_a)=0
-.ic v(xdut.xrcm.xslice2_b)=0 v(xdut.xrcm.xslice2_bn)={vdd} v(xdut.xrcm.xslice2_fb)=0 v(xdut.xrcm.xslice2_q)=0 v(xdut.xrcm.xslice2_a)=0
-.ic v(xdut.xrcm.xslice3_b)=0 v(xdut.xrcm.xslice3_bn)={vdd} v(xdut.xrcm.xslice3_fb)=0 v(xdut.xrcm.xslice3_q)=0 v(xdut.xrcm.xslice3_a)=0
-.ic v(xdut.xrcm.xslice4_b)=0 v(xdut.xrcm.xslice4_bn)={vdd} v(xdut.xrcm.xslice4_fb)=0 v(xdut.xrcm.xslice4_q)=0 v(xdut.xrcm.xslice4_a)=0
-.ic v(xdut.xrcm.xslice5_b)=0 v(xdut.xrcm.xslice5_bn)={vdd} v(xdut.xrcm.xslice5_fb)=0 v(xdut.xrcm.xslice5_q)=0 v(xdut.xrcm.xslice5_a)=0
-.ic v(xdut.xrcm.xslice6_b)=0 v(xdut.xrcm.xslice6_bn)={vdd} v(xdut.xrcm.xslice6_fb)=0 v(xdut.xrcm.xslice6_q)=0 v(xdut.xrcm.xslice6_a)=0
-.ic v(xdut.xrcm.xslice7_b)=0 v(xdut.xrcm.xslice7_bn)={vdd} v(xdut.xrcm.xslice7_fb)=0 v(xdut.xrcm.xslice7_q)=0 v(xdut.xrcm.xslice7_a)=0
+.ic v(xdut.xrcm.xdriver.xw)=0 v(xdut.xrcm.xdriver.xa)={vdd}
+.ic v(xdut.xrcm.xslice0.b)=0 v(xdut.xrcm.xslice0.bn)={vdd} v(xdut.xrcm.xslice0.fb)=0 v(xdut.xrcm.xslice0.q)=0 v(xdut.xrcm.xslice0.a)=0
+.ic v(xdut.xrcm.xslice1.b)=0 v(xdut.xrcm.xslice1.bn)={vdd} v(xdut.xrcm.xslice1.fb)=0 v(xdut.xrcm.xslice1.q)=0 v(xdut.xrcm.xslice1.a)=0
+.ic v(xdut.xrcm.xslice2.b)=0 v(xdut.xrcm.xslice2.bn)={vdd} v(xdut.xrcm.xslice2.fb)=0 v(xdut.xrcm.xslice2.q)=0 v(xdut.xrcm.xslice2.a)=0
+.ic v(xdut.xrcm.xslice3.b)=0 v(xdut.xrcm.xslice3.bn)={vdd} v(xdut.xrcm.xslice3.fb)=0 v(xdut.xrcm.xslice3.q)=0 v(xdut.xrcm.xslice3.a)=0
+.ic v(xdut.xrcm.xslice4.b)=0 v(xdut.xrcm.xslice4.bn)={vdd} v(xdut.xrcm.xslice4.fb)=0 v(xdut.xrcm.xslice4.q)=0 v(xdut.xrcm.xslice4.a)=0
+.ic v(xdut.xrcm.xslice5.b)=0 v(xdut.xrcm.xslice5.bn)={vdd} v(xdut.xrcm.xslice5.fb)=0 v(xdut.xrcm.xslice5.q)=0 v(xdut.xrcm.xslice5.a)=0
+.ic v(xdut.xrcm.xslice6.b)=0 v(xdut.xrcm.xslice6.bn)={vdd} v(xdut.xrcm.xslice6.fb)=0 v(xdut.xrcm.xslice6.q)=0 v(xdut.xrcm.xslice6.a)=0
+.ic v(xdut.xrcm.xslice7.b)=0 v(xdut.xrcm.xslice7.bn)={vdd} v(xdut.xrcm.xslice7.fb)=0 v(xdut.xrcm.xslice7.q)=0 v(xdut.xrcm.xslice7.a)=0
 
 .csparam start_from_op = {vdd > 1.25}
 

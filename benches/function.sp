@@ -4,7 +4,6 @@
 * enough for one spike at the 5 nA slope, the photocurrent then steps up to
 * about 5 MHz firing, and the count is read through the columns.
 
-.include ../spice/toktally_pixel.spice
 .include fixture.spice
 .include photocurrent.spice
 .include count.spice

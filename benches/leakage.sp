@@ -7,7 +7,6 @@
 * second photodiode junction at the same bias, is the node's net leakage,
 * signed so that a positive current charges the node towards VC.
 
-.include ../spice/toktally_pixel.spice
 .include fixture.spice
 .include preload.spice
 

@@ -4,7 +4,6 @@
 * to 130 ns, read from 200 to 420 ns, sampled at 410 ns. Every bit changes
 * between the first two words.
 
-.include ../spice/toktally_pixel.spice
 .include fixture.spice
 
 .param t_word = 450n

@@ -5,7 +5,6 @@
 * read through the columns. Two spikes give the carry and one period, which
 * is all the rows need, in about half the time of four.
 
-.include ../spice/toktally_pixel.spice
 .include fixture.spice
 .include photocurrent.spice
 .include count.spice

@@ -3,7 +3,6 @@
 * which = 0 drops gr, which = 1 raises power_down, edge seconds from the rising
 * edge of the spike in an undisturbed first run.
 
-.include ../spice/toktally_pixel.spice
 .include fixture.spice
 .include photocurrent.spice
 .include count.spice

@@ -35,6 +35,11 @@ _FAILED = re.compile(r"Timestep too small|simulation\(s\) aborted|^\s*Error\b|^\
                      r"meas\S*\s+\w+\s+\S+.*failed!|no such vector|Unable to open", re.I | re.M)
 
 
+# A deck's .include line, and a probe of a net inside the drawn pixel
+_INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.I)
+_INNER = re.compile(r"\bxdut\.([A-Za-z_]\w*(?:\.[A-Za-z_]\w*)+)")
+
+
 class BenchError(Exception):
     pass
 
@@ -60,6 +65,28 @@ def spice_init(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def inline(path):
+    """A deck's text with each .include replaced by the file it names."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no such deck: {path}")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = _INCLUDE.match(line)
+        lines += inline(path.parent / match[1]).splitlines() if match else [line]
+    return "\n".join(lines) + "\n"
+
+
+def extracted_names(text):
+    """Probes of the pixel's inner nets in the extracted netlist's flat names.
+
+    The pixel is one drawn cell, so xdut.xrcm.xslice0.b is the node
+    xdut.xrcm_xslice0_b; signoff renames plain decks so, and this bench runs
+    ngspice itself. A net of the pixel's own level (xdut.spike) is kept.
+    """
+    return _INNER.sub(lambda match: "xdut." + match[1].replace(".", "_"), text)
+
+
 def simulate(folder, name, body, parameters, names, header=None, netlist=None):
     """One ngspice run of a deck body with the corner's header and cells."""
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -72,7 +99,7 @@ def simulate(folder, name, body, parameters, names, header=None, netlist=None):
     lines = [f"* {name} : pixel block run", header.rstrip(),
              f'.include "{netlist}"', f'.include "{stdcells}"']
     lines += [f".param {key} = {value}" for key, value in parameters.items()]
-    lines += [f'.include "{body}"', ".end"]
+    lines += [extracted_names(inline(body)).rstrip(), ".end"]
     deck.write_text("\n".join(lines) + "\n")
 
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))

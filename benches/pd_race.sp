@@ -1,7 +1,6 @@
 * pd_race.sp : gr fall and power-down together at a spike
 * -----------------------------------------------------------------------------
 
-.include ../spice/toktally_pixel.spice
 .include fixture.spice
 .include photocurrent.spice
 

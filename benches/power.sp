@@ -3,7 +3,6 @@
 * Power from the pixel's vdd and vc, averaged over whole firing periods from
 * the first to the last spike of the window.
 
-.include ../spice/toktally_pixel.spice
 .include fixture.spice
 .include photocurrent.spice
 .include count.spice

@@ -12,7 +12,6 @@
 * in is always high, where a zero leaks a little more than a one. So 0xFE
 * leaks most and 0x00 least (datasheet, section 6).
 
-.include ../spice/toktally_pixel.spice
 .include fixture.spice
 
 .param first_word  = 0

@@ -9,7 +9,6 @@
 * it holds the node at reset, so the count must follow the latched level:
 * stopped at 0xFF when latched is 1, wrapped when it is 0.
 
-.include ../spice/toktally_pixel.spice
 .include fixture.spice
 .include photocurrent.spice
 .include count.spice

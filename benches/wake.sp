@@ -7,7 +7,6 @@
 * must still be 20 mV below the threshold at the release, or the overdrive
 * is not the one the wake-up time is stated for.
 
-.include ../spice/toktally_pixel.spice
 .include fixture.spice
 .include preload.spice
 

@@ -11,7 +11,6 @@
 * longer, which changes no count and moves margin_mv by less than 0.05 mV
 * (CI time record, section 5).
 
-.include ../spice/toktally_pixel.spice
 .include fixture.spice
 .include preload.spice
 

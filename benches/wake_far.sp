@@ -6,7 +6,6 @@
 * shows that the first reset restored the node and left the pixel in its
 * normal cycle. The count is read after gr falls.
 
-.include ../spice/toktally_pixel.spice
 .include fixture.spice
 .include photocurrent.spice
 .include preload.spice

@@ -5,7 +5,6 @@
 * free and should hold its level. hold_ns is the time from gr rising to the
 * release of the reset.
 
-.include ../spice/toktally_pixel.spice
 .include fixture.spice
 .include preload.spice
 

@@ -13,13 +13,4 @@ xrst  vdd vss vc sense fire hold spike idle               reset_chain
 * count
 xrcm  vdd vss spike hold saturate read write bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7  rcm
 
-* wire estimates between blocks
-cw_fire_raw fire_raw vss 1f
-cw_fire     fire     vss 1f
-cw_run      run      vss 2f
-cw_run_b    run_b    vss 2f
-cw_hold     hold     vss 1f
-cw_idle     idle     vss 1f
-cw_spike    spike    vss 3f
-
 .ends toktally_pixel

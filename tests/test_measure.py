@@ -78,6 +78,20 @@ class Readout(unittest.TestCase):
         self.assertEqual(figures["early_count"], 0x5A)
 
 
+class ColumnSettle(unittest.TestCase):
+
+    def test_longest_in_either_order(self):
+        figures, errors = run_case("column_settle_case")
+        self.assertEqual(errors, [])
+        self.assertAlmostEqual(figures["a_then_b"], 30.0, delta=0.1)
+        self.assertAlmostEqual(figures["b_then_a"], 30.0, delta=0.1)
+        self.assertEqual(figures["quiet"], 0)
+
+    def test_missing_column_fails(self):
+        _, errors = run_case("column_settle_missing_case")
+        self.assertNotEqual(errors, [])
+
+
 class Excursion(unittest.TestCase):
 
     def test_worst_in_either_order(self):

@@ -193,3 +193,30 @@ class ModelEquations(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+# Deck assembly of the model's block runs
+class Decks(unittest.TestCase):
+    def test_inner_names(self):
+        from model_bench import extracted_names
+        text = ".ic v(xdut.xrcm.xslice0.b)=0 v(xdut.spike)=0\nsave v(xdut.xrst.reset_b) v(xdut2.x.y)\n"
+        self.assertEqual(extracted_names(text),
+                         ".ic v(xdut.xrcm_xslice0_b)=0 v(xdut.spike)=0\nsave v(xdut.xrst_reset_b) v(xdut2.x.y)\n")
+
+    def test_nested_includes(self):
+        from model_bench import inline
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            (folder / "inner").mkdir()
+            (folder / "inner" / "leaf.spice").write_text("r1 a b 1k\n")
+            (folder / "inner" / "middle.spice").write_text('.include "leaf.spice"\nc1 b 0 1p\n')
+            (folder / "deck.sp").write_text("* deck\n.include inner/middle.spice\n.end\n")
+            self.assertEqual(inline(folder / "deck.sp"), "* deck\nr1 a b 1k\nc1 b 0 1p\n.end\n")
+
+    def test_missing_include_fails(self):
+        from model_bench import BenchError, inline
+        with tempfile.TemporaryDirectory() as folder:
+            deck = Path(folder) / "deck.sp"
+            deck.write_text(".include absent.spice\n")
+            with self.assertRaises(BenchError):
+                inline(deck)

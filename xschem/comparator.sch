@@ -23,7 +23,7 @@ C {devices/ipin.sym} -900 360 0 0 {name=p7 lab=run_b}
 C {devices/ipin.sym} -900 400 0 0 {name=p9 lab=quench}
 C {devices/opin.sym} 2720 -40 0 0 {name=p8 lab=fire_raw}
 N -900 -420 2460 -420 {lab=vdd}
-N -900 460 2620 460 {lab=vss}
+N -900 460 2460 460 {lab=vss}
 N -900 320 460 320 {lab=run}
 N -900 360 1680 360 {lab=run_b}
 N -900 400 1840 400 {lab=quench}
@@ -61,14 +61,6 @@ N 120 -40 120 0 {lab=tail}
 C {devices/lab_wire.sym} 100 -160 0 0 {name=l28 lab=diode}
 C {devices/lab_wire.sym} 380 -200 0 0 {name=l29 lab=out}
 C {devices/lab_wire.sym} 200 -40 0 0 {name=l30 lab=tail}
-C {devices/capa.sym} 600 -100 0 0 {name=C1 m=1 value=0.5f}
-T {wire estimate} 616 -80 0 0 0.15 0.15 {}
-N 600 -160 600 -130 {lab=diode}
-N 600 -70 600 460 {lab=vss}
-C {devices/capa.sym} 700 -100 0 0 {name=C2 m=1 value=0.5f}
-T {wire estimate} 716 -80 0 0 0.15 0.15 {}
-N 700 -200 700 -130 {lab=out}
-N 700 -70 700 460 {lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 60 0 0 {name=MN3 l=1.0u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {one of two tail units, 1 uA} 12 93 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 60 0 1 {name=l5 lab=vss}
@@ -102,8 +94,6 @@ C {devices/lab_pin.sym} -460 80 0 0 {name=l9 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -440 240 0 1 {name=MN6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {min size} -472 273 0 1 0.15 0.15 {}
 C {devices/lab_pin.sym} -460 240 0 0 {name=l10 lab=vss}
-C {devices/capa.sym} -300 200 0 0 {name=C3 m=1 value=0.5f}
-T {wire estimate} -284 220 0 0 0.15 0.15 {}
 N -900 20 -460 20 {lab=vbn}
 N -660 50 -660 20 {lab=vbn}
 N -460 50 -460 20 {lab=vbn}
@@ -111,8 +101,6 @@ N -660 140 300 140 {lab=tail_gate}
 N -660 110 -660 140 {lab=tail_gate}
 N -460 110 -460 140 {lab=tail_gate}
 N -460 140 -460 210 {lab=tail_gate}
-N -300 140 -300 170 {lab=tail_gate}
-N -300 230 -300 460 {lab=vss}
 N -460 270 -460 460 {lab=vss}
 N -700 80 -720 80 {lab=run}
 N -720 80 -720 320 {lab=run}
@@ -145,8 +133,6 @@ C {devices/lab_pin.sym} 1500 180 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 180 0 0 {name=MN8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {min L} 1752 213 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1740 180 0 1 {name=l17 lab=vss}
-C {devices/capa.sym} 2060 180 0 0 {name=C4 m=1 value=0.5f}
-T {wire estimate} 2076 200 0 0 0.15 0.15 {}
 N 1300 -330 1300 -420 {lab=vdd}
 N 1260 -300 1220 -300 {lab=run_b}
 N 1220 -300 1220 360 {lab=run_b}
@@ -166,8 +152,6 @@ N 1740 0 1740 150 {lab=decide}
 N 1740 210 1740 460 {lab=vss}
 N 1700 180 1680 180 {lab=run_b}
 N 1680 180 1680 360 {lab=run_b}
-N 2060 0 2060 150 {lab=decide}
-N 2060 210 2060 460 {lab=vss}
 C {devices/lab_wire.sym} 1420 -240 0 0 {name=l33 lab=stage2_source}
 C {devices/lab_wire.sym} 1300 40 0 0 {name=l34 lab=nref}
 C {devices/lab_wire.sym} 2140 0 0 0 {name=l35 lab=decide}
@@ -186,8 +170,6 @@ C {devices/lab_pin.sym} 2460 -160 0 1 {name=l21 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 60 0 0 {name=MN11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {min L} 2472 93 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2460 60 0 1 {name=l22 lab=vss}
-C {devices/capa.sym} 2620 40 0 0 {name=C5 m=1 value=1f}
-T {wire estimate} 2636 60 0 0 0.15 0.15 {}
 N 2200 -160 2180 -160 {lab=decide}
 N 2180 -160 2180 180 {lab=decide}
 N 2200 60 2180 60 {lab=decide}
@@ -204,8 +186,6 @@ N 2460 -190 2460 -420 {lab=vdd}
 N 2460 -130 2460 30 {lab=fire_raw}
 N 2460 90 2460 460 {lab=vss}
 N 2460 -40 2720 -40 {lab=fire_raw}
-N 2620 -40 2620 10 {lab=fire_raw}
-N 2620 70 2620 460 {lab=vss}
 C {devices/lab_wire.sym} 2360 -40 0 0 {name=l36 lab=fire_b}
 C {devices/lab_wire.sym} 2240 120 0 1 {name=l37 lab=fire_b_nstack}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=MP9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -236,10 +236,6 @@ C {devices/lab_pin.sym} 280 1230 0 1 {name=l141 lab=grant}
 C {devices/lab_pin.sym} 240 1260 0 0 {name=l142 lab=side2}
 C {devices/lab_pin.sym} 280 1290 0 1 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 280 1260 0 1 {name=l144 lab=vss}
-C {devices/capa.sym} 520 1260 0 0 {name=C1 m=1 value=1f}
-T {wire estimate} 540 1240 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 520 1230 0 1 {name=l145 lab=fire}
-C {devices/lab_pin.sym} 520 1290 0 1 {name=l146 lab=vss}
 T {run latch} 0 1460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=MP18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {min L} 40 1500 0 0 0.15 0.15 {}
@@ -337,14 +333,6 @@ C {devices/lab_pin.sym} 800 1930 0 1 {name=l207 lab=run_b_stack}
 C {devices/lab_pin.sym} 760 1960 0 0 {name=l208 lab=run}
 C {devices/lab_pin.sym} 800 1990 0 1 {name=l209 lab=vss}
 C {devices/lab_pin.sym} 800 1960 0 1 {name=l210 lab=vss}
-C {devices/capa.sym} 1040 1960 0 0 {name=C2 m=1 value=1.5f}
-T {wire estimate} 1060 1940 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1040 1930 0 1 {name=l211 lab=run}
-C {devices/lab_pin.sym} 1040 1990 0 1 {name=l212 lab=vss}
-C {devices/capa.sym} 1300 1960 0 0 {name=C3 m=1 value=1.5f}
-T {wire estimate} 1320 1940 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1300 1930 0 1 {name=l213 lab=run_b}
-C {devices/lab_pin.sym} 1300 1990 0 1 {name=l214 lab=vss}
 T {hold_now: gr and run both low} 0 2100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MP26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {min L, on in power-down} 40 2140 0 0 0.15 0.15 {}
@@ -382,10 +370,6 @@ C {devices/lab_pin.sym} 540 2290 0 1 {name=lh6a lab=hold_run_stack}
 C {devices/lab_pin.sym} 500 2320 0 0 {name=lh6b lab=run}
 C {devices/lab_pin.sym} 540 2350 0 1 {name=lh6c lab=vss}
 C {devices/lab_pin.sym} 540 2320 0 1 {name=lh6d lab=vss}
-C {devices/capa.sym} 780 2200 0 0 {name=C40 m=1 value=0.5f}
-T {wire estimate} 790 2160 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 780 2170 0 1 {name=lh7a lab=hold_now}
-C {devices/lab_pin.sym} 780 2230 0 1 {name=lh7b lab=vss}
 
 T {hold: falls only once the tail current has settled, rises at once} 0 2500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=MP28 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -181,14 +181,6 @@ C {devices/lab_pin.sym} 1060 1130 0 1 {name=l109 lab=vc}
 C {devices/lab_pin.sym} 1020 1160 0 0 {name=l110 lab=reset_b}
 C {devices/lab_pin.sym} 1060 1190 0 1 {name=l111 lab=sense}
 C {devices/lab_pin.sym} 1060 1160 0 1 {name=l112 lab=vdd}
-C {devices/capa.sym} 1300 1160 0 0 {name=C1 m=1 value=0.5f}
-T {wire estimate} 1320 1140 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1300 1130 0 1 {name=l113 lab=reset_b}
-C {devices/lab_pin.sym} 1300 1190 0 1 {name=l114 lab=vss}
-C {devices/capa.sym} 0 1360 0 0 {name=C2 m=1 value=1.5f}
-T {wire estimate} 20 1340 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 0 1330 0 1 {name=l115 lab=sense}
-C {devices/lab_pin.sym} 0 1390 0 1 {name=l116 lab=vss}
 T {spike buffer and idle} 0 1560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1660 0 0 {name=MP15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {min L} 40 1600 0 0 0.15 0.15 {}
@@ -256,10 +248,6 @@ C {devices/lab_pin.sym} 1060 1830 0 1 {name=l157 lab=idle_spike_stack}
 C {devices/lab_pin.sym} 1020 1860 0 0 {name=l158 lab=spike}
 C {devices/lab_pin.sym} 1060 1890 0 1 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 1060 1860 0 1 {name=l160 lab=vss}
-C {devices/capa.sym} 1300 1860 0 0 {name=C3 m=1 value=1f}
-T {wire estimate} 1320 1840 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1300 1830 0 1 {name=l161 lab=spike}
-C {devices/lab_pin.sym} 1300 1890 0 1 {name=l162 lab=vss}
 T {width timer output} 0 2060 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2160 0 0 {name=MP19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {min L} 40 2100 0 0 0.15 0.15 {}

@@ -6,7 +6,6 @@
 * the decision and the reset. At 5 nA the run goes on through a whole ramp
 * from the reset release to the next crossing, which gives the charge.
 
-.include ../../spice/toktally_pixel.spice
 .include ../fixture.spice
 
 .param preload = 0

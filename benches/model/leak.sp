@@ -5,7 +5,6 @@
 * the photodiode's own junction, signed so that a positive current charges
 * the node towards VC.
 
-.include ../../spice/toktally_pixel.spice
 .include ../fixture.spice
 .include ../preload.spice
 

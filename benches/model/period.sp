@@ -4,7 +4,6 @@
 * a short ramp, and the run goes on through one or two whole periods. iph,
 * periods, t_end and t_step come from the bench script.
 
-.include ../../spice/toktally_pixel.spice
 .include ../fixture.spice
 
 .param preload = 0

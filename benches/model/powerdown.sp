@@ -3,7 +3,6 @@
 * power_down high and gr low from the start, no light, the node held at reset.
 * The pixel's vdd and vc currents are averaged once the start has settled.
 
-.include ../../spice/toktally_pixel.spice
 .include ../fixture.spice
 .include ../preload.spice
 

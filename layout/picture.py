@@ -1,7 +1,8 @@
 # -----------------------------------------------------------------------------
-# rcm_png.py : picture of the counter memory layout
+# picture.py : PNG of a drawn layout for the documents
 # -----------------------------------------------------------------------------
-# Run as klayout -zz -r layout/rcm_png.py -rd gds=... -rd lyp=... -rd png=...
+# Run as klayout -zz -r layout/picture.py -rd gds=... -rd lyp=... -rd png=...
+# with -rd box=x1,y1,x2,y2 (um) to show only part of the cell.
 import pya
 
 view = pya.LayoutView()
@@ -12,5 +13,9 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.set_config("no-stipple", "true")
-view.zoom_fit()
+try:
+    x1, y1, x2, y2 = (float(value) for value in box.split(","))
+    view.zoom_box(pya.DBox(x1, y1, x2, y2))
+except NameError:
+    view.zoom_fit()
 view.save_image(png, 1000, 1000)

@@ -46,7 +46,7 @@ $(LAYOUT)/%.gds: layout/%.tcl layout/rows.tcl
 
 # pictures of the layouts for the documents, outside CI
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
-PAIR_BOX := 0,0,10.5,3.5
+PAIR_BOX := 0,2.5,9.2,5.3
 
 layout-picture: layout
 	klayout -zz -r layout/picture.py -rd gds=$(LAYOUT)/rcm.gds -rd lyp=$(LYP) -rd png=doc/rcm_layout.png

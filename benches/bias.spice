@@ -1,7 +1,7 @@
 * -----------------------------------------------------------------------------
 * bias.spice : the array's comparator bias generator and line
 * -----------------------------------------------------------------------------
-* 20 uA into a diode ten times the comparator's tail, behind the bias line's
+* 20 uA into twenty units of the comparator's three-unit tail, behind the line's
 * 10 kOhm and 2 pF. In power-down the source turns off and a switch grounds
 * the generator's node, as an array's generator may, so the line falls to
 * 0 V with the pixel in any state. The source follows an inverter of pd

@@ -37,9 +37,9 @@ line. The count after a window is the number of spikes in it, modulo 256.
 2 Block diagram
 ===============
 
-The blocks and their main signals are shown below. The comparator, the mode
-decoder and the reset chain are schematics. The RCM is drawn, and every
-pixel figure of section 6 simulates its extracted layout.
+The blocks and their main signals are shown below. Every block is drawn,
+and the whole pixel is one tile (section 9), whose extracted layout every
+pixel figure of section 6 simulates.
 
 ::
 
@@ -75,8 +75,9 @@ bit0 to bit7  digital inout  column lines, shared by a column of pixels
 Every figure of section 6 was simulated with the following bench around
 the pixel. vc is fed through 1 kOhm and vref and vbn through 10 kOhm of
 rppd onto cap_cmim lines of 1 pF (vc, vref) and 2 pF (vbn). vbn comes from
-20 uA into twenty kit NMOS diodes, ten times the comparator's tail, which
-is turned off and grounded in power-down. The photodiode is a 20 fF
+20 uA into twenty kit NMOS diodes, each the size of one of the comparator's
+three tail units, so the tail takes 3 uA. The generator is turned off and
+grounded in power-down. The photodiode is a 20 fF
 dantenna junction beside a current source. Each column line carries 150 fF
 with a kit tri-state buffer for writes and a kit inverter as the next
 stage, and the mode inputs come through kit buffers.
@@ -444,53 +445,116 @@ during a spike rows (pd_race) show.
 9 Layout
 ========
 
-The RCM is drawn by one Magic script (layout/rcm.tcl) from the kit's device
-generators as a block of the pixel tile. It measures 37.09 by 37.24 um
-(1,381.2 um2, aspect 1.004, the rcm.area_um2 figure of the CI run of commit af7b9fe), holds
-522 transistors (the schematic's 521, with the driver's 1 um phase_a PMOS
-drawn as two fingers), passes the kit's DRC and LVS in that run, and
-carries 735 fF of extracted wiring capacitance (rcm.wiring_fF of the
-same run). Each slice is 7.38 by 18.23 um with three device rows (storage,
-sum and count). Slices 0 to 3 run left to right above the middle vss rail
-and slices 4 to 7 run back below it, turned by 180 degrees, so the carry
-turns at the right end and slice 7 ends beside the driver at the left end.
-Series stacks share one diffusion strip, nets reach Metal3 tracks between
-the PMOS and NMOS strips, and Metal4 risers join the rows. A Metal5 plate on
-vss covers every dynamic node A and its transmission gate, and TopMetal is
-left to the array.
+9.1 Tile
+--------
 
-The block's pins are given in the following table (block corner at 0, 0).
-Every pin is labelled on the boundary, so that the tile of the pixel steps
-the block with every line continuous.
+The pixel is drawn as one tile that the array steps at its own size, 58.80
+by 42.37 um (2,491.4 um2, aspect 1.39, a 58.80 um row pitch and a 42.37 um
+column pitch). Each block is drawn by its own Magic script
+(layout/comparator.tcl, reset_chain.tcl, mode_decode.tcl and rcm.tcl, on
+the shared rows and primitives of layout/rows.tcl), and
+layout/toktally_pixel.tcl places them and draws the tile's own lines. The
+tile holds 673 transistors: the schematic's 664, with the comparator's
+pair and mirror drawn as two fingers each and four dummies, and the RCM's
+1 um phase_a PMOS as two fingers.
+
+The RCM stands on the right. The front end stands in an 18.45 um column on
+the left: the mode decoder beside the channel, the reset chain turned over
+above it, and the comparator at the top inside a ring of p+ substrate taps
+on vss. The ring's right side runs the tile's full height between the front
+end and the RCM, and its left side along the tile's left edge, so the
+comparator is also kept from the RCM of the tile beside it. A channel along
+the bottom carries the row lines on Metal3, and five Metal4 lines in the gap
+beside the ring take read, write, saturate, spike and hold to the RCM's
+left-hand pins. The front-end nets run on Metal4 over the blocks, each on
+its own slot. Metal5 on vss shields the RCM's dynamic cells, the
+comparator's pair and the sense line, and TopMetal is left to the array.
+
+The tile's pins are given in the following table (tile corner at 0, 0).
+Every line runs from edge to edge, so that the tiles of a row share their
+row lines and rails and the tiles of a column share their columns and
+straps.
 
 ==============  =======  ================================================
 Pins            Layer    Place
 ==============  =======  ================================================
-bit0 to bit3    Metal4   columns from the bottom edge to the top edge at
-                         x = 7.585, 14.965, 22.345 and 29.725 um
-bit4 to bit7    Metal4   columns at x = 35.875, 28.495, 21.115 and 13.735 um
-read            Metal3   line from the left edge to the right edge, y = 36.22 um
-spike           Metal3   line through the block, y = 31.94 um
-sleep           Metal3   line through the block, y = 26.19 um, joined inside
-                         the driver to a second line at y = 11.05 um
-saturate        Metal3   line through the block, y = 5.30 um
-write           Metal3   line through the block, y = 1.02 um
-vdd             Metal1   0.5 um rails at y = 36.85, 24.15, 13.09 and 0.39 um
-vss             Metal1   0.5 um rails at y = 31.31, 18.62 and 5.93 um
+bit0 to bit7    Metal4   columns from the bottom edge to the top edge at
+                         x = 29.195, 36.575, 43.955, 51.335, 57.485,
+                         50.105, 42.725 and 35.345 um
+gr              Metal3   line from the left edge to the right, y = 0.66 um
+power_down      Metal3   line, y = 1.07 um
+read            Metal3   line, y = 1.48 um
+write           Metal3   line, y = 1.89 um
+saturate        Metal3   line, y = 2.30 um
+vc              Metal3   line, y = 4.04 um
+vbn             Metal3   line, y = 4.45 um
+vref            Metal3   line, y = 4.86 um
+vss             Metal3   0.3 um rail at y = 0.2 um on a Metal1 rail from
+                         y = 0 to 0.35 um, Metal4 straps from edge to edge
+                         at x = 1.415 and 18.635 um, Metal1 ring sides at
+                         x = 0.35 and 20.43 um
+vdd             Metal3   0.3 um rail at y = 3.58 um, Metal4 straps from
+                         edge to edge at x = 1.825, 18.225 and 58.40 um
+sense           Metal5   0.9 um pad at x = 2.645, y = 22.62 um, in a
+                         window of the sense line's shield
 ==============  =======  ================================================
 
-Every slice has a vdd and a vss strap on Metal4, each two lines with two
-vias of each level at every rail. The comparator, the mode decoder and the
-reset chain are not drawn yet, and are simulated from their schematics
-with estimated wire loads. The drawn RCM is shown below.
+Magic writes the tile's LEF abstract beside its GDS (`make layout` gives
+build/layout/toktally_pixel.lef), with its size, its pins and the rest of
+its metal as obstruction. The pixel configuration's LEF check compares it
+with the layout. A two by two array of tiles (build/layout/toktally_array.gds,
+drawn by the same script) passes DRC and LVS against a netlist in which the
+tiles of a row share its lines and those of a column its columns, which
+shows that every line runs on across the tiles' edges.
 
-.. image:: rcm_layout.png
+9.2 Blocks
+----------
+
+The blocks are given in the following table. Sizes are between rail
+centres; each block is 18.45 um wide but the RCM.
+
+=============  ==============  ===========  ===============================
+Block          Size, um        Transistors  Drawing
+=============  ==============  ===========  ===============================
+comparator     18.45 x 10.25   37 (29)      pair in common centroid
+                                            (D A B B A D) under the
+                                            interdigitated mirror, each
+                                            drain rising straight into the
+                                            mirror contact above it, three
+                                            tail units side by side
+reset_chain    18.45 x 7.86    41           two rows, the reset switch
+                                            beside the sense slot
+mode_decode    18.45 x 10.87   73           three rows, the mutex's two
+                                            sides on tracks of equal length
+rcm            37.09 x 37.24   522 (521)    eight slices in two rows of
+                                            four and the driver
+=============  ==============  ===========  ===============================
+
+The extracted wiring on the sense node is 3.98 fF in the tile, against the
+1.5 fF that the schematic used to estimate. The comparator's first-stage
+output (out) carries 1.17 fF and its mirror node (diode) 4.82 fF, which
+set its decision time at the slow slopes (design failure record, section
+9). The figures are from `signoff extract signoff/toktally.toml
+toktally_pixel` on the working tree of this layout.
+
+The RCM's slices are 7.38 by 18.23 um with three device rows (storage, sum
+and count). Slices 0 to 3 run left to right above the middle vss rail and
+slices 4 to 7 run back below it, turned by 180 degrees, so the carry turns
+at the right end and slice 7 ends beside the driver at the left end. Series
+stacks share one diffusion strip, nets reach Metal3 tracks between the
+PMOS and NMOS strips, and Metal4 risers join the rows. The drawn tile and
+the comparator's input pair are shown below (`make layout-picture`).
+
+.. image:: tile_layout.png
+
+.. image:: comparator_pair.png
 
 The pixel counting through the 0x7F carry at slow with the RCM extracted
 is shown below (`make carry-plot`, the carry_7f bench at slow with its
 waves written out). The picture was made on the first drawing of the RCM
-and has not been made again on the present circuit. The count briefly shows other values while a spike
-writes B, which is the ripple of the incrementer.
+and has not been made again on the present circuit. The count briefly
+shows other values while a spike writes B, which is the ripple of the
+incrementer.
 
 .. image:: carry_7f_slow.png
 

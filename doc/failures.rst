@@ -470,3 +470,77 @@ named. They were not kept.
        through at 2 ns before the next CI run. Every other bench at 20 ns
        ran through at every corner in the same CI run.
 
+
+9 The drawn tile
+================
+
+The figures of this section come from the working tree of 2026-12-24 that
+drew the comparator, the reset chain and the mode decoder and placed them
+with the counter memory as one tile: the blocks' DRC and LVS through the
+sign-off command, copies of the function bench's deck at typ with the
+extracted tile (capacitors removed from one net at a time, or a third tail
+unit added by hand), and the deadtime bench at slow on schematic copies of
+the reset chain. They were not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the front end drawn, the comparator took 40.0 ns from the node
+       crossing VREF to fire_raw at the 5 nA slope at typ, and the dead
+       time was 51.4 ns against the 45 ns row (about 22 ns of decision on
+       the schematic)
+     - The first stage's output (out) is a high-impedance node in weak
+       inversion, so its delay goes with its capacitance over the tail
+       current. Its wiring came to 8.5 fF against the schematic's 0.5 fF
+       estimate, 2.5 fF of it to run and 1.4 fF to the gr and power_down
+       lines that crossed the comparator. Without out's wiring the
+       decision took 27.3 ns, without diode's (15.9 fF) 37.8 ns, without
+       sense's (7.25 fF) 37.4 ns, and with a third tail unit 33.6 ns.
+     - The mode decoder moved beside the channel, so gr and power_down no
+       longer cross the comparator (39.0 ns). The comparator was drawn
+       again with each drain rising straight into the mirror contact above
+       it, no switching line beside out or diode, and the ports below the
+       pair: out fell from 7.33 to 1.17 fF, diode from 13.26 to 4.65 fF
+       and sense from 4.54 to 2.11 fF in the comparator alone. A third
+       tail unit (MN22) raises the tail from 2 to 3 uA on the same bias
+       line. Alone, on a block deck with 45 fF on sense, the decision fell
+       from 47.3 to 28.2 ns at typ. A first redraw with one tall logic row
+       brought out to 1.01 fF but decide to 7.39 fF and the decision to
+       38 ns, so the logic sits in two rows.
+   * - The tile's first DRC found the ring's p+ taps drawn as transistor
+       diffusion, N-well too near a block's taps where two blocks shared a
+       rail, merged vias on that rail, and a block's supply pad 0.07 um
+       from the channel's vref line
+     - The ring used Magic's pdiff beside psd in place of the substrate
+       tap type alone, and blocks that share a rail each bring their own
+       N-well and vias to it.
+     - The ring is drawn in psd alone, stacked blocks keep their own rails
+       0.75 um apart (each reaches the straps through its own pads), and
+       the lowest block stands 0.54 um above the channel.
+   * - The two by two array's LVS found none of its ports
+     - A port's label must lie on a shape of the top cell, and the array
+       held only instances.
+     - Each of the array's labels sits on a short piece of its layer in
+       the array's own cell.
+   * - The planted slow_chain fault, a schematic edit, no longer reached
+       the benches once every pixel bench simulated the extracted tile; a
+       layout fault that doubles both starved gates' length (5 um, which
+       fits the row) gave a dead time of 42.7 ns at slow, inside the 45 ns
+       row
+     - The benches read the layout, not the schematic, and a longer
+       starving device only doubles the two stages' 9 ns.
+     - The fault is planted in both views as a different slip: the first
+       stage's long NMOS gate lands on the stage's own output (one poly
+       stripe with the PMOS gate of its column), which gave 59.4 ns at slow
+       on the schematic copy. quench_half is planted in both views too.
+   * - Pixel benches run on the schematic (--schematic) stopped at
+       'timestep too small' on vc at 1.51 us in the memory bench at typ
+     - The leaf schematics no longer carry the estimated wire loads, which
+       LVS refuses as ideal capacitors, so some nodes hold only device
+       capacitance.
+     - None. Every pixel figure comes from the extracted tile, and the
+       schematics serve LVS and the model's reading of the circuit.

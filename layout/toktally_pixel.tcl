@@ -93,26 +93,26 @@ set rcm_vss_rails {5.93 18.62 31.31}
 set rcm_vdd_strap 36.79
 set rcm_columns {7.585 14.965 22.345 29.725 35.875 28.495 21.115 13.735}
 
-# block rows from the bottom: comparator inside the ring, then the reset
-# chain on the ring's top side, then the mode decode turned over, its vdd
-# rail 0.75 um above the reset chain's. Rails that shared a line put the
-# mode decode's N-well too near the reset chain's top vss taps and merged
-# their vias; each rail reaches the straps by its own pads.
-set cmp_y  5.35
-set rst_y  [expr {$cmp_y + [lindex $size(comparator) 1] + 0.78}]
-set dec_y  [expr {$rst_y + [lindex $size(reset_chain) 1] + 0.75 + [lindex $size(mode_decode) 1]}]
-set fe_top [expr {$dec_y + 0.45}]
-if {$fe_top > $height} {
-    set height $fe_top
+# block rows from the bottom: the mode decode beside the channel, so that
+# gr and power_down reach it without crossing the comparator; the reset
+# chain turned over, its vdd rail 0.75 um above the mode decode's; and the
+# comparator on the reset chain's vss rail, inside the ring. Rails that
+# shared a line put one block's N-well too near the other's vss taps.
+set dec_y  5.5
+set rst_y  [expr {$dec_y + [lindex $size(mode_decode) 1] + 0.75 + [lindex $size(reset_chain) 1]}]
+set cmp_y  $rst_y
+set ring_top [expr {$cmp_y + [lindex $size(comparator) 1] + 0.8}]
+if {$ring_top + 0.45 > $height} {
+    set height [expr {$ring_top + 0.45}]
     puts "note: the front end sets the tile's height"
 }
 
 # block y of a point, and of an instance turned over about its own x axis
 proc block_y {name y} {
     switch -- $name {
+        mode_decode {return [expr {$::dec_y + $y}]}
+        reset_chain {return [expr {$::rst_y - $y}]}
         comparator  {return [expr {$::cmp_y + $y}]}
-        reset_chain {return [expr {$::rst_y + $y}]}
-        mode_decode {return [expr {$::dec_y - $y}]}
     }
 }
 
@@ -125,9 +125,9 @@ set ::shapes {}
 
 foreach {name instance x y turn} [list \
     rcm         xrcm  $rcm_x $rcm_y  0 \
-    comparator  xcmp  $fe_x  $cmp_y  0 \
-    reset_chain xrst  $fe_x  $rst_y  0 \
-    mode_decode xdec  $fe_x  $dec_y  1] {
+    mode_decode xdec  $fe_x  $dec_y  0 \
+    reset_chain xrst  $fe_x  $rst_y  1 \
+    comparator  xcmp  $fe_x  $cmp_y  0] {
     select clear
     box values 0 0 0 0
     if {$turn} {
@@ -160,8 +160,8 @@ foreach x [list 0.5 $ring_gap [expr {$width - 0.5}]] {
 # -----------------------------------------------------------------------------
 # Substrate ring
 # -----------------------------------------------------------------------------
-# Taps 0.3 um wide, 0.25 um or more from any N-well. The horizontal sides
-# lie on the comparator's and the reset chain's own vss rails.
+# Taps 0.3 um wide, 0.25 um or more from any N-well. The bottom side lies
+# on the vss rail that the comparator shares with the reset chain.
 
 proc tap_strip {x1 y1 x2 y2} {
     rect psd $x1 $y1 $x2 $y2
@@ -179,9 +179,12 @@ foreach x [list $ring_left $ring_gap] {
     rect metal1 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $height vss
 }
 
+tap_strip [expr {$ring_left + 0.15}] [expr {$ring_top - 0.15}] [expr {$ring_gap - 0.15}] [expr {$ring_top + 0.15}]
+rect metal1 [expr {$ring_left + 0.15}] [expr {$ring_top - 0.2}] [expr {$ring_gap - 0.15}] [expr {$ring_top + 0.2}] vss
+
 # The blocks' own rail taps stop 0.24 um short of their ends, and these
 # pieces join them to the sides.
-foreach y [list $cmp_y $rst_y] {
+foreach y [list $cmp_y] {
     foreach {x1 x2} [list [expr {$ring_left + 0.15}] [expr {$fe_x + 0.24}] \
                           [expr {$fe_x + $fe_width - 0.24}] [expr {$ring_gap - 0.15}]] {
         rect psd $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
@@ -295,18 +298,20 @@ foreach x $rcm_columns k {0 1 2 3 4 5 6 7} {
 # Shield over the sense node
 # -----------------------------------------------------------------------------
 # Metal5 on vss over the sense line, from slot 1 to slot 7, tied to the vss
-# strap on slot 1. The sense pin is a Metal5 pad in a window at the line's
-# top, where the array's photodiode joins.
+# strap on slot 1, runs on into the comparator's own shield. The sense pin
+# is a Metal5 pad in a window at the line's lower end, where the array's
+# photodiode joins.
 
 lassign $riser(sense) sense_x sense_low sense_high
 set pad_half 0.45
 set window   [expr {$pad_half + 0.4}]
-rect metal5 [expr {[fe_slot 1] - 0.2}] [expr {$sense_low - 0.5}] [expr {[fe_slot 7] + 0.2}] [expr {$sense_high - $window}] vss
-for {set y [expr {$sense_low}]} {$y < $sense_high - $window - 0.3} {set y [expr {$y + 2.0}]} {
+rect metal5 [expr {[fe_slot 1] - 0.2}] [expr {$sense_low + $window}] [expr {[fe_slot 7] + 0.2}] [expr {$sense_high + 0.5}] vss
+for {set y [expr {$sense_low + $window + 0.3}]} {$y < $sense_high} {set y [expr {$y + 2.0}]} {
     square via4 [fe_slot 1] $y 0.1
 }
-square via4 $sense_x $sense_high 0.1
-rect metal5 [expr {$sense_x - $pad_half}] [expr {$sense_high - $pad_half}] [expr {$sense_x + $pad_half}] [expr {$sense_high + $pad_half}] sense
+square via4 $sense_x $sense_low 0.1
+rect metal5 [expr {$sense_x - $pad_half}] [expr {$sense_low - $pad_half}] [expr {$sense_x + $pad_half}] [expr {$sense_low + $pad_half}] sense
+set sense_pin $sense_low
 
 # -----------------------------------------------------------------------------
 # Ports
@@ -317,7 +322,7 @@ rect metal5 [expr {$sense_x - $pad_half}] [expr {$sense_high - $pad_half}] [expr
 pin_label vdd metal3 0.2 $rail_y(vdd) 1
 pin_label vss metal3 0.2 $rail_y(vss) 1
 foreach net {vc vref vbn} {pin_label $net metal3 0.2 $line_y($net) 1}
-pin_label sense metal5 $sense_x $sense_high 1
+pin_label sense metal5 $sense_x $sense_pin 1
 foreach net {gr power_down read write saturate} {pin_label $net metal3 0.2 $line_y($net) 1}
 foreach x $column_x k {0 1 2 3 4 5 6 7} {pin_label bit$k metal4 $x [expr {$height - 0.1}] 1}
 
@@ -368,7 +373,7 @@ foreach column {0 1} {
     }
 }
 foreach {row column} {0 0  0 1  1 0  1 1} {
-    array_pin sense_$row$column metal5 [expr {$column * $width + $sense_x}] [expr {$row * $height + $sense_high}]
+    array_pin sense_$row$column metal5 [expr {$column * $width + $sense_x}] [expr {$row * $height + $sense_pin}]
 }
 
 select top cell

@@ -62,11 +62,14 @@ C {devices/lab_wire.sym} 100 -160 0 0 {name=l28 lab=diode}
 C {devices/lab_wire.sym} 380 -200 0 0 {name=l29 lab=out}
 C {devices/lab_wire.sym} 200 -40 0 0 {name=l30 lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 60 0 0 {name=MN3 l=1.0u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one of two tail units, 1 uA} 12 93 0 0 0.15 0.15 {}
+T {one of three tail units, 1 uA} 12 93 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 60 0 1 {name=l5 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 60 0 1 {name=MN20 l=1.0u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one of two tail units, 1 uA} 228 93 0 1 0.15 0.15 {}
+T {one of three tail units, 1 uA} 228 93 0 1 0.15 0.15 {}
 C {devices/lab_pin.sym} 240 60 0 0 {name=l6 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 60 0 0 {name=MN22 l=1.0u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {third unit, 3 uA tail for the dead time} 412 93 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 400 60 0 1 {name=l43 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 180 0 0 {name=MN4 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {min L, stacks the tail off} 132 213 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 120 180 0 1 {name=l7 lab=vss}
@@ -84,6 +87,13 @@ N -40 60 -60 60 {lab=tail_gate}
 N -60 60 -60 140 {lab=tail_gate}
 N 280 60 300 60 {lab=tail_gate}
 N 300 60 300 140 {lab=tail_gate}
+N 400 30 400 0 {lab=tail}
+N 240 0 400 0 {lab=tail}
+N 400 90 400 120 {lab=tail_foot}
+N 240 120 400 120 {lab=tail_foot}
+N 360 60 340 60 {lab=tail_gate}
+N 340 60 340 140 {lab=tail_gate}
+N 300 140 340 140 {lab=tail_gate}
 C {devices/lab_wire.sym} 180 120 0 0 {name=l31 lab=tail_foot}
 C {sg13g2_pr/sg13_lv_nmos.sym} -680 80 0 0 {name=MN5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {min size} -648 113 0 0 0.15 0.15 {}

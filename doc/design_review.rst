@@ -566,3 +566,63 @@ reviewers gave them.
        counter memory's bench). The noise deck names Sparse 1.3.
      - noise_uv at every corner against the CI run of commit 654b3dc, in
        the model record, section 5.
+
+8 Changes made with the drawn tile
+==================================
+
+The whole pixel is now one drawn tile (datasheet, section 9), and every
+pixel bench, the model's block runs included, simulates its extracted
+layout. The findings that the tile takes further are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F21
+     - The counter memory could not be tiled, and no tile showed that the
+       pixel's lines run on across its edges.
+     - High for the array
+     - The tile's columns, row lines, rails and straps run from edge to
+       edge, and Magic writes its LEF abstract.
+     - DRC and LVS of a two by two array of tiles (toktally_array), and
+       the pixel configuration's LEF check.
+   * - F23
+     - No guard ring stood between the counter memory and the sense node.
+     - Medium
+     - A ring of p+ taps on vss closes round the comparator, and its
+       right side runs the tile's height between the front end and the
+       counter memory.
+     - The tile's DRC and LVS.
+   * - F29
+     - The tile adds pixel_count, a column bench, a layout fault and an
+       extracted front end to CI.
+     - Medium
+     - pixel_count is one run per corner with both carries in short
+       windows; the column bench runs at slow and fast; the layout fault
+       is caught by LVS and costs no simulation. The mismatch row stays on
+       the extracted tile, because a configuration's layout key reaches
+       every bench and the locked rows share one configuration.
+     - The CI time record, and the ci_time item of signoff/pending.
+
+The drawing itself raised the items below, each recorded with its cause in
+the design failure record, section 9.
+
+- The drawn comparator's first-stage output carried 8.5 fF of wiring
+  against a 0.5 fF estimate, and the dead time at the 5 nA slope rose to
+  51.4 ns at typ. The comparator was drawn again with short drains and a
+  third tail unit (3 uA); the dead time is now under the 45 ns row at every
+  corner (row dead_time_5na).
+- The circuit faults slow_chain, slow_chain_model and quench_half were
+  edits of a schematic, which no bench reads once every bench simulates the
+  layout. Each is now planted in the block's schematic and its layout
+  alike, so LVS passes and the benches see the slip.
+- The leaf schematics lost their estimated wire loads, which LVS refuses as
+  ideal capacitors. Pixel benches run on the schematics alone stopped at
+  'timestep too small', so every pixel figure comes from the extracted
+  tile.

@@ -536,7 +536,20 @@ the reset chain. They were not kept.
      - The fault is planted in both views as a different slip: the first
        stage's long NMOS gate lands on the stage's own output (one poly
        stripe with the PMOS gate of its column), which gave 59.4 ns at slow
-       on the schematic copy. quench_half is planted in both views too.
+       on the schematic copy, and on the drawn tile a dead time of 69.4 ns
+       and a model linearity of 4.11% at slow. quench_half is planted in
+       both views too.
+   * - quench_half, MN14 left out of the redrawn comparator, was not caught:
+       pd_race's widest spike was 11.64 ns against 11.67 ns undisturbed at
+       slow, and 8.754 against 8.753 ns at fast
+     - With decide's wiring cut from 3.4 to 2.3 fF, the second stage's
+       other pull-downs end fire_raw within the spike's own width once the
+       bias line is grounded. Not studied further.
+     - The fault stays in, listed in signoff/pending as not caught. A
+       second circuit fault, charge_return (MN21 left out of both views),
+       makes the wake with the node 5 or 20 mV above VREF fire at slow and
+       fast (the node fell 24 and 11 mV below VREF at slow), and
+       wake_above catches it.
    * - Pixel benches run on the schematic (--schematic) stopped at
        'timestep too small' on vc at 1.51 us in the memory bench at typ
      - The leaf schematics no longer carry the estimated wire loads, which

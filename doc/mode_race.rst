@@ -43,9 +43,9 @@ the edge, spike delay and phase_w width on both sides of each decision point
 and every run below them. A count error or a runt in any run makes the
 target fail.
 
-CI runs the edge times -40, -5, 5 and 10 ns of each sweep, and -2.480 ns at
+CI runs the edge times -40, -5, 5 and 10 ns of each sweep, and -5.408 ns at
 slow with gr falling, which is the spike side of the last decision point
-found (section 2.4).
+found (section 2.5).
 
 2.2 Full sweep at commit 7876dcd
 --------------------------------
@@ -452,11 +452,29 @@ count error or a runt.
 The decision point moved by 76 ps, from between -2.412 and -2.402 ns to
 between -2.488 and -2.480 ns. On the spike side the spike starts 0.457 ns
 late and phase_w is 6.11 ns against an undisturbed 6.10 ns, so the
-granted spike is still full width. The old CI edge, -2.402 ns, now lies
-78 ps on the spike side, where the spike is only 0.098 ns late, so CI now
-runs -2.480 ns (row mode_race_decision). The other three sweeps (slow with
-power_down rising, and fast) were not bisected again, and section 2.3 keeps
-their last brackets, which CI does not use.
+granted spike is still full width. The old CI edge, -2.402 ns, then lay
+78 ps on the spike side, where the spike is only 0.098 ns late, so CI ran
+-2.480 ns (row mode_race_decision) until the tile was drawn (section 2.5).
+The other three sweeps (slow with power_down rising, and fast) were not
+bisected again, and section 2.3 keeps their last brackets, which CI does
+not use.
+
+2.5 Decision point on the drawn tile
+------------------------------------
+
+Once the whole pixel was drawn, the benches simulate the extracted front end
+and the comparator's third tail unit, which moves every delay between a
+spike's start and the mutex. The sweep at slow with gr falling was bisected
+again on 2026-12-24, on the working tree that drew the tile, with the
+command of section 2.4 (four processes). Its record was
+build/mode_race/decisions_slow_0.txt. It took 25 runs, and none gave a
+count error or a runt.
+
+The decision point moved by 2.93 ns, from between -2.488 and -2.480 ns to
+between -5.416 and -5.408 ns. On the spike side the spike starts 2.571 ns
+late and phase_w is 9.09 ns, the undisturbed width, so the granted spike is
+full width. CI now runs -5.408 ns (row mode_race_decision). The other three
+sweeps were not bisected again.
 
 3 Power-down during a spike
 ===========================

@@ -21,10 +21,14 @@ cells are static, so the count is kept through power-down.
 
 The model bench (benches/model_bench.py, bench model of the sign-off
 configuration) runs once at each corner and simulates the blocks through
-the sign-off command's header and netlist, with the RCM extracted. Its
-block runs are given in the following table. The decks are in
-benches/model/, except the offset and wake benches, which it runs as they
-are.
+the sign-off command's header and netlist, on the whole extracted tile
+(the comparator alone for the offset and noise decks). It inlines each
+deck's includes and gives the tile's inner nets their extracted names
+(xdut.xrst.reset_b is xdut.xrst_reset_b), as the sign-off command does for
+plain decks. Its block runs are given in the following table. The decks
+are in benches/model/, except the offset and wake benches, which it runs
+as they are. The parameters of section 2 were taken before the front end
+was drawn; the CI record's model figures are on the tile.
 
 =============  ====================================================  ==================================
 Deck           Circuit and stimulus                                  Parameters

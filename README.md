@@ -145,7 +145,7 @@ the readout error, the spike count and the dead time):
 
     make function-typ
 
-All tests, as CI runs them (netlists, the RCM layout, measurement tests, and
+All tests, as CI runs them (netlists, the layouts, measurement tests, and
 `signoff run` whole on each configuration in signoff/, then the pending
 list):
 
@@ -158,13 +158,13 @@ The following table lists where each part lives.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: comparator, reset_chain, mode_decode, rcm_driver, rcm_slice |
-| spice/ | hand-written levels above them: rcm, toktally_pixel |
-| layout/ | the Magic script that draws the RCM, and its picture script |
+| spice/ | hand-written levels above them: rcm, toktally_pixel, and toktally_array (two by two tiles, for the abutment check) |
+| layout/ | one Magic script per drawn block (comparator, reset_chain, mode_decode, rcm), their shared rows and primitives (rows.tcl), the tile's script (toktally_pixel.tcl), and the picture script |
 | model/ | the real-number SystemVerilog model of the pixel and its rate testbench |
 | rtl/ | the frame sequencer |
 | flow/ | the sequencer's script through the stock OpenROAD flow, its SDC and settings |
 | benches/ | one ngspice deck per row, the model bench and its block decks (model/), the sequencer's testbenches, the shared fixture and measurement scripts |
-| signoff/ | the locked limits, the four configurations (toktally, rcm, and comparator and pixel for the blocks drawn next) and the pending list |
+| signoff/ | the locked limits, the four configurations (toktally, the pixel's rows on the extracted tile; rcm, the counter memory alone; comparator, the comparator alone; pixel, the tile's DRC, LVS, LEF, its counting row and the column) and the pending list |
 | sweeps/ | the corners at the crossings of the ranges, outside CI |
 | tests/ | measurement and model tests (cases/) and planted faults (faults/) |
 | doc/ | datasheet, model record, design review, failures, CI time, mode race and corner crossing records, pictures and their plot scripts (plots/) |
@@ -174,8 +174,8 @@ included, are recorded in doc/. They are given in the following table.
 
 | Target | Runs | Record |
 |---|---|---|
-| `make layout` | the RCM layout into build/layout/rcm.gds (CI runs it too) | |
-| `make layout-picture` | doc/rcm_layout.png | |
+| `make layout` | every block's layout, the tile, its LEF and the two by two array into build/layout/ (CI runs it too) | |
+| `make layout-picture` | doc/rcm_layout.png, doc/tile_layout.png and doc/comparator_pair.png | |
 | `make -j4 mode-race` | gr and power_down edges bisected to the mutex's decision point | mode race record, section 2 |
 | `make pd-race-long` | power-down during a spike, read out after 100 us | mode race record, section 3 |
 | `make crossings` | each block's shortest bench at the crossings of the ranges | corner crossing record |

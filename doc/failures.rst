@@ -542,9 +542,9 @@ the reset chain. They were not kept.
    * - quench_half, MN14 left out of the redrawn comparator, was not caught:
        pd_race's widest spike was 11.64 ns against 11.67 ns undisturbed at
        slow, and 8.754 against 8.753 ns at fast
-     - With decide's wiring cut from 3.4 to 2.3 fF, the second stage's
-       other pull-downs end fire_raw within the spike's own width once the
-       bias line is grounded. Not studied further.
+     - Not found. The redrawn comparator's decide node carries 2.3 fF of
+       wiring against 3.4 fF before, which may let the second stage's
+       other pull-downs end fire_raw in time, but this was not checked.
      - The fault stays in, listed in signoff/pending as not caught. A
        second circuit fault, charge_return (MN21 left out of both views),
        makes the wake with the node 5 or 20 mV above VREF fire at slow and

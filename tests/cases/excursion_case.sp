@@ -5,14 +5,14 @@
 * second. Bit 6 lifts by 500 mV before the window opens, which must not
 * count. Run with the larger disturbance first, then second, then once more
 * with bit 1 overshooting vdd by 250 mV after the first rise. B is named as
-* in the extracted counter memory (xslice0_b).
+* in the schematic (xslice0.b), as the benches probe it.
 
 .param vdd       = 1.2
 .param first_mv  = 200
 .param second_mv = 100
 .param over_mv   = 0
 
-.subckt fake_slice b level=0 bump=0 at=1
+.subckt fake_slice level=0 bump=0 at=1
 vb b 0 pwl(0 {level}  {at} {level}  {at + 0.5n} {level + bump}  {at + 1n} {level})
 rb b 0 1k
 .ends fake_slice
@@ -20,14 +20,14 @@ rb b 0 1k
 .subckt fake_rcm
 vphase phase_a 0 pwl(0 0  100n 0  100.1n {vdd}  200n {vdd}  200.1n 0  300n 0  300.1n {vdd})
 rphase phase_a 0 1k
-xslice0 xslice0_b fake_slice level=0
-xslice1 xslice1_b fake_slice level={vdd} bump={over_mv * 1e-3} at=102n
-xslice2 xslice2_b fake_slice level={vdd} bump={-first_mv * 1e-3} at=101n
-xslice3 xslice3_b fake_slice level=0
-xslice4 xslice4_b fake_slice level={vdd}
-xslice5 xslice5_b fake_slice level=0 bump={second_mv * 1e-3} at=301n
-xslice6 xslice6_b fake_slice level=0 bump=0.5 at=20n
-xslice7 xslice7_b fake_slice level=0
+xslice0 fake_slice level=0
+xslice1 fake_slice level={vdd} bump={over_mv * 1e-3} at=102n
+xslice2 fake_slice level={vdd} bump={-first_mv * 1e-3} at=101n
+xslice3 fake_slice level=0
+xslice4 fake_slice level={vdd}
+xslice5 fake_slice level=0 bump={second_mv * 1e-3} at=301n
+xslice6 fake_slice level=0 bump=0.5 at=20n
+xslice7 fake_slice level=0
 .ends fake_rcm
 
 .subckt fake_pixel

@@ -334,3 +334,84 @@ counter memory's 521 devices are four fifths of the pixel's, and each
 device has three internal nodes in the kit's model, so a whole-pixel time
 point solves about 2,900 equations. The open item stands in signoff/pending
 as ci_time.
+
+7 The drawn tile
+================
+
+The CI run of commit b4415aa on 2026-12-24, the first with the whole pixel
+drawn and extracted, was made the same way (a clean clone made beside the
+shared folder, an empty HOME, 8 cores). It took 92.0 minutes of wall time
+and 542 CPU-minutes of user time, read from the shell's `time` around
+`bash .ci/run`, and ended with exit 2: SIGNOFF PASS comparator, pixel and
+rcm, and SIGNOFF FAIL toktally on wake_above and the charge_return fault,
+which the next commit lists in signoff/pending. The following table gives
+the time of each bench read from its runs' files, as in section 2. The
+faults ran together, up to ten simulations on 8 cores, so their times
+there are wall times that overstate their CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration and bench
+     - Runs
+     - Minutes
+     - Longest run, s
+   * - toktally: mismatch
+     - 60
+     - 137.8
+     - 171
+   * - toktally: mode_race
+     - 17
+     - 38.7
+     - 166
+   * - toktally: carry_ff and carry_7f
+     - 12
+     - 65.0
+     - 387
+   * - toktally: function
+     - 5
+     - 36.0
+     - 464
+   * - toktally: model
+     - 5
+     - 29.1
+     - 372
+   * - toktally: sat_edge
+     - 4
+     - 22.3
+     - 342
+   * - toktally: pd_race
+     - 4
+     - 17.7
+     - 271
+   * - toktally: the other benches
+     - 326
+     - 49.7
+     - 247
+   * - toktally: faults (slow_chain_model 74.3, quench_half 45.2, slow_chain 30.0, charge_return 14.0)
+     - 43
+     - 163.5
+     - 1580
+   * - pixel: pixel_count
+     - 5
+     - 52.1
+     - 650
+   * - pixel: column
+     - 2
+     - 18.8
+     - 620
+   * - rcm: rcm
+     - 5
+     - 16.9
+     - 206
+   * - comparator: offset
+     - 60
+     - 1.3
+     - 3
+
+Against the CI run of commit af7b9fe (section 2) every whole-pixel run is
+slower on the extracted tile: the mismatch samples by 57%, function by
+65%, the carries by 52%. The tile's own configuration adds 72 minutes and
+its layout fault, which LVS catches, less than one. The run is past the
+30-minute aim and close to CI's 120-minute limit on 8 cores; it stands in
+signoff/pending as ci_time.

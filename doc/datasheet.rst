@@ -232,7 +232,7 @@ is left to the sequencer's READ_SETTLE_NS.
 
 The model bench (benches/model_bench.py) runs at each corner and takes
 every parameter from block simulations of that corner, through the
-sign-off command's header and netlist, with the RCM extracted. The trip
+sign-off command's header and netlist, on the extracted tile. The trip
 level comes from a DC sweep of the comparator alone. The dead times come
 from the whole pixel with its node set just above the trip level and timed
 from the node's crossing of it, and the charge from a whole ramp at 5 nA
@@ -254,35 +254,43 @@ rate-plot`, from the model bench run of the model record, section 2).
 
 The electrical characteristics are given in the following tables, with
 the specification's limit, the worst value over the corners that the row
-runs at, and the netlist that the figure comes from. "Schematic, RCM
-extracted" means the comparator, mode decoder and reset chain from their
-schematics with estimated wire loads and the RCM from its extracted layout
-(capacitance only). The corners are typ (tt, 1.20 V, 27 C), slow (ss,
+runs at, and the netlist that the figure comes from. "Tile" means the
+whole pixel extracted from its drawn tile (capacitance only), "comparator"
+and "RCM" the drawn block extracted alone, and "model" the model with its
+parameters from block runs on the tile. The corners are typ (tt, 1.20 V, 27 C), slow (ss,
 1.08 V, -20 C, worst-case passives), fast (ff, 1.32 V, 85 C, best-case
 passives), sf (1.08 V, -20 C) and fs (1.08 V, 85 C), with VC = 0.95 V and
 VREF = 0.65 V at each. Every figure of this section and of sections 7 and
-9 was made by the CI run of commit af7b9fe on 2026-12-24 (`bash .ci/run` on
-a clean clone with an empty HOME, 49.3 minutes of wall time), which ended in
-SIGNOFF PASS toktally and SIGNOFF PASS rcm.
+9 was made by the CI run of commit b4415aa on 2026-12-24 (`bash .ci/run` on
+a clean clone with an empty HOME), except where a row says otherwise. That
+run missed one project row, the wake with the node just above VREF, which
+stands in signoff/pending. The reset switch's leakage was not measured in
+it, because its bench takes the reset chain alone, which the configuration
+did not yet list; the 1.42 pA given is from `signoff sim
+signoff/toktally.toml leakage --corner fast` on the next commit, which
+lists it.
 
 The counting and memory rows are given in the following table.
 
 ============================================  =============  =========  ======  ========================
 Row                                           Limit          Worst      Corner  Netlist
 ============================================  =============  =========  ======  ========================
-Readout minus spikes, step of light           0 counts       0          every   schematic, RCM extracted
-Spikes in the function window                 8 or more      13         fs      schematic, RCM extracted
-Bits wrong over 0x55, 0xAA, 0x00, 0xFF        0 bits         0          every   schematic, RCM extracted
-Miscount through 0x7F, 0x7C preloaded         0 counts       0          every   schematic, RCM extracted
-Miscount through 0xFF, 0xFC preloaded         0 counts       0          every   schematic, RCM extracted
-Firing rate in the carry benches              5 MHz or more  7.13 MHz   fs      schematic, RCM extracted
-Dead time at 5 MHz                            100 ns         21.1 ns    slow    schematic, RCM extracted
-Miscounts and misreads, 60 mismatch samples   0 counts       0          slow    schematic, RCM extracted
-Lowest firing rate of 60 mismatch samples     1 MHz or more  1.178 MHz  slow    schematic, RCM extracted
-RCM alone through both carries, 5 ns spikes   0 counts       0          every   extracted layout
-RCM alone, 0xFC and 8 spikes, saturate high   0xFF           0xFF       every   extracted layout
-0xFF carry with saturate high                 0xFF           0xFF       slow    schematic, RCM extracted
-saturate toggling across spikes at 0xFF       0 counts       0          slow    schematic, RCM extracted
+Readout minus spikes, step of light           0 counts       0          every   tile
+Spikes in the function window                 8 or more      12         fs      tile
+Bits wrong over 0x55, 0xAA, 0x00, 0xFF        0 bits         0          every   tile
+Miscount through 0x7F, 0x7C preloaded         0 counts       0          every   tile
+Miscount through 0xFF, 0xFC preloaded         0 counts       0          every   tile
+Firing rate in the carry benches              5 MHz or more  6.46 MHz   fs      tile
+Dead time at 5 MHz                            100 ns         24.4 ns    slow    tile
+Miscounts and misreads, 60 mismatch samples   0 counts       0          slow    tile
+Lowest firing rate of 60 mismatch samples     1 MHz or more  1.091 MHz  slow    tile
+RCM alone through both carries, 5 ns spikes   0 counts       0          every   RCM
+RCM alone, 0xFC and 8 spikes, saturate high   0xFF           0xFF       every   RCM
+0xFF carry with saturate high                 0xFF           0xFF       slow    tile
+saturate toggling across spikes at 0xFF       0 counts       0          slow    tile
+Tile through both carries, read out           0 counts       0          every   tile
+Four tiles on one column set, bits wrong      0 bits         0          slow    four tiles
+Four tiles on one column set, read settling   50 ns          24.5 ns    slow    four tiles
 ============================================  =============  =========  ======  ========================
 
 The analog, power and model rows are given in the following table.
@@ -290,15 +298,15 @@ The analog, power and model rows are given in the following table.
 ============================================  =============  =========  ======  ========================
 Row                                           Limit          Worst      Corner  Netlist
 ============================================  =============  =========  ======  ========================
-Comparator offset sigma, 60 samples           6 mV           4.06 mV    fs      schematic
-Power at 1.17 MHz firing                      8 uW           3.92 uW    typ     schematic, RCM extracted
-Power-down current, 0x00 or 0xFE stored       50 nA          34.4 nA    fast    schematic, RCM extracted
-Bits changed after 100 us, 0x00 and 0xFE      0 bits         0          fast    schematic, RCM extracted
-Wake-up, 20 mV of overdrive                   500 ns         82.3 ns    slow    schematic, RCM extracted
-Count after wake-up minus (preload + 1)       0 counts       0          slow    schematic, RCM extracted
-Reset switch leakage (stretch row)            10 pA          1.56 pA    fast    schematic
-Linearity, 300 pA to 5 nA                     3%             2.03%      slow    model
-Model against transistors, period at 1 nA     3%             0.115%     fs      model against RCM extracted
+Comparator offset sigma, 60 samples           6 mV           4.34 mV    fast    comparator
+Power at 1.08 MHz firing                      8 uW           5.36 uW    typ     tile
+Power-down current, 0x00 or 0xFE stored       50 nA          34.2 nA    fast    tile
+Bits changed after 100 us, 0x00 and 0xFE      0 bits         0          fast    tile
+Wake-up, 20 mV of overdrive                   500 ns         83.1 ns    slow    tile
+Count after wake-up minus (preload + 1)       0 counts       0          slow    tile
+Reset switch leakage (stretch row)            10 pA          1.42 pA    fast    reset chain
+Linearity, 300 pA to 5 nA                     3%             2.09%      slow    model
+Model against transistors, period at 1 nA     3%             0.162%     fs      model against tile
 ============================================  =============  =========  ======  ========================
 
 The project's own rows, which hold the design's margins, are given in the
@@ -307,16 +315,16 @@ following table.
 ============================================  =============  =========  ======  ========================
 Row                                           Limit          Worst      Corner  Netlist
 ============================================  =============  =========  ======  ========================
-Dead time at the 5 nA slope, from VREF        45 ns          37.1 ns    fs      schematic, RCM extracted
-Spike (reset) width                           5 ns or more   7.39 ns    typ     schematic, RCM extracted
-Node at the wake-up release                   2 mV           0.65 mV    slow    schematic, RCM extracted
-Mode change near a spike, count change        0 to 1         0 to 1     slow    schematic, RCM extracted
-Mode change near a spike, error and runts     0, 0           0, 0       slow    schematic, RCM extracted
-Power-down during a spike, wide spikes        0              0          slow    schematic, RCM extracted
-Wake 5 and 20 mV above VREF, count change     0 counts       0          slow    schematic, RCM extracted
-Wake 0.3 V below VREF, count error            0 counts       0          slow    schematic, RCM extracted
-Wake 0.3 V below VREF, next period's error    10%            6.86%      fast    schematic, RCM extracted
-Node's change 50 ns after gr rises, dark      10 mV          5.17 mV    fast    schematic, RCM extracted
+Dead time at the 5 nA slope, from VREF        45 ns          39.6 ns    fs      tile
+Spike (reset) width                           5 ns or more   9.26 ns    fast    tile
+Node at the wake-up release                   2 mV           1.26 mV    slow    tile
+Mode change near a spike, count change        0 to 1         0 to 1     slow    tile
+Mode change near a spike, error and runts     0, 0           0, 0       slow    tile
+Power-down during a spike, wide spikes        0              0          slow    tile
+Wake 5 and 20 mV above VREF, count change     0 counts       1 (miss)   slow    tile
+Wake 0.3 V below VREF, count error            0 counts       0          slow    tile
+Wake 0.3 V below VREF, next period's error    10%            7.80%      fast    tile
+Node's change 50 ns after gr rises, dark      10 mV          4.76 mV    typ     tile
 ============================================  =============  =========  ======  ========================
 
 The sequencer's rows are given in the following table. They run once, with
@@ -354,9 +362,11 @@ The reset switch leaks 33.9 pA at ff, 1.08 V and 85 C, a crossing of the
 ranges outside the stretch row's corner (corner crossing record, section
 4). The stretch row gates nothing.
 
-The power-down current at fast is 31.05 nA with 0x00 stored and
-34.41 nA with 0xFE, the two words that bound it, against the 50 nA limit
-and a 30 nA design target that is not met.
+The power-down current at fast is 30.89 nA with 0x00 stored and
+34.25 nA with 0xFE, the two words that bound it, against the 50 nA limit
+and a 30 nA design target that is not met. The slice increments below were
+measured before the front end was drawn, when the same two words read
+31.05 and 34.41 nA.
 
 A slice's leakage depends on its bit and on its carry in, which is high
 only when every lower bit is one (bit 0's always is). Over a low carry in a

@@ -479,8 +479,10 @@ drew the comparator, the reset chain and the mode decoder and placed them
 with the counter memory as one tile: the blocks' DRC and LVS through the
 sign-off command, copies of the function bench's deck at typ with the
 extracted tile (capacitors removed from one net at a time, or a third tail
-unit added by hand), and the deadtime bench at slow on schematic copies of
-the reset chain. They were not kept.
+unit added by hand), the deadtime bench at slow on schematic copies of the
+reset chain, the faults' benches on copies of the project with each patch
+applied, and copies of the CI run's wake_above and deadtime decks with a
+capacitor added by hand. They were not kept.
 
 .. list-table::
    :header-rows: 1
@@ -557,3 +559,18 @@ the reset chain. They were not kept.
        capacitance.
      - None. Every pixel figure comes from the extracted tile, and the
        schematics serve LVS and the model's reading of the circuit.
+   * - On the redrawn comparator, the wake with the node 5 mV above VREF
+       fired one spike at slow, and at 5 and 20 mV at fast (row
+       wake_above, CI run of commit b4415aa), while the node stayed 2.2 to
+       17.6 mV above VREF
+     - Not confirmed. In power-down both first-stage nodes sit near vdd.
+       As the tail starts, out, now carrying 1.17 fF of wiring, is pulled
+       down by MN2 before the mirror's node, which carries the mirror's
+       gates and dummies, has fallen to let MP2 conduct, and the second
+       stage takes out below diode for a decision.
+     - Open, in signoff/pending. 6 fF added from out to vss in copies of
+       the CI run's decks cleared all three cases (no spike) and gave a
+       dead time at the 5 nA slope of 43.6 ns at fs, against 45 ns; 3 fF
+       left the fast 5 mV case firing. A capacitor, or a second stage
+       enabled a fixed delay after run as F26 proposes, is still to be
+       drawn.

@@ -544,7 +544,12 @@ The extracted wiring on the sense node is 3.98 fF in the tile, against the
 1.5 fF that the schematic used to estimate. The comparator's first-stage
 output (out) carries 1.17 fF and its mirror node (diode) 4.82 fF, which
 set its decision time at the slow slopes (design failure record, section
-9). The figures are from `signoff extract signoff/toktally.toml
+9). The extracted comparator's offset sigma over 60 fixed-seed samples was
+4.31 to 4.34 mV over the five corners in the CI run of commit b4415aa,
+against 4.06 mV at worst on the schematic; the first drawing, with the
+same pair, gave 3.95 mV extracted against 4.25 mV on the schematic over
+300 samples at typ (a block run outside CI), so the difference is within
+the sampling's spread. The figures are from `signoff extract signoff/toktally.toml
 toktally_pixel` on the working tree of this layout.
 
 The RCM's slices are 7.38 by 18.23 um with three device rows (storage, sum

@@ -548,8 +548,9 @@ set its decision time at the slow slopes (design failure record, section
 4.31 to 4.34 mV over the five corners in the CI run of commit b4415aa,
 against 4.06 mV at worst on the schematic; the first drawing, with the
 same pair, gave 3.95 mV extracted against 4.25 mV on the schematic over
-300 samples at typ (a block run outside CI), so the difference is within
-the sampling's spread. The figures are from `signoff extract signoff/toktally.toml
+300 samples at typ (a block run outside CI), which suggests that the
+difference lies within the sampling's spread. The final drawing was not run
+with 300 samples. The figures are from `signoff extract signoff/toktally.toml
 toktally_pixel` on the working tree of this layout.
 
 The RCM's slices are 7.38 by 18.23 um with three device rows (storage, sum

@@ -2,7 +2,9 @@
 * -----------------------------------------------------------------------------
 * 0x7C is written through the columns, the pixel fires at 5 MHz or more
 * through the 0x7F carry and is read out; then 0xFC is written, counted
-* through the 0xFF carry and read out. errors adds both words' misses.
+* through the 0xFF carry and read out. errors adds both words' misses, and
+* one more for a window whose spikes stop short of its carry (fewer than 4),
+* since a short window would read back right without testing the carry.
 
 .include fixture.spice
 .include photocurrent.spice
@@ -61,7 +63,7 @@ let t_from  = 200n
 let t_to    = 1.45u
 let tread   = 1.57u
 .include count.ctl
-let errors    = miscount
+let errors    = miscount + (spike_count lt 4)
 let spikes    = spike_count
 let slowest   = rate_mhz
 
@@ -71,7 +73,7 @@ let t_from  = 1.8u
 let t_to    = 3.05u
 let tread   = 3.18u
 .include count.ctl
-let errors  = errors + miscount
+let errors  = errors + miscount + (spike_count lt 4)
 let spikes  = spikes + spike_count
 if rate_mhz lt slowest
   let slowest = rate_mhz

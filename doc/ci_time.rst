@@ -340,9 +340,10 @@ as ci_time.
 
 The CI run of commit b4415aa on 2026-12-24, the first with the whole pixel
 drawn and extracted, was made the same way (a clean clone made beside the
-shared folder, an empty HOME, 8 cores). It took 92.0 minutes of wall time
-and 542 CPU-minutes of user time, read from the shell's `time` around
-`bash .ci/run`, and ended with exit 2: SIGNOFF PASS comparator, pixel and
+shared folder, an empty HOME, 8 cores). The whole run took 542 CPU-minutes
+(user time, read from the shell's `time` around `bash .ci/run`) against the
+240 CPU-minute budget, and 92.0 minutes of wall time against the 30-minute
+aim. It ended red, with exit 2: SIGNOFF PASS comparator, pixel and
 rcm, and SIGNOFF FAIL toktally on wake_above and the charge_return fault,
 which the next commit lists in signoff/pending. The following table gives
 the time of each bench read from its runs' files, as in section 2. The
@@ -415,3 +416,8 @@ slower on the extracted tile: the mismatch samples by 57%, function by
 its layout fault, which LVS catches, less than one. The run is past the
 30-minute aim and close to CI's 120-minute limit on 8 cores; it stands in
 signoff/pending as ci_time.
+
+No clean-clone run was made on the commits after b4415aa, which list the
+run's misses in signoff/pending, add the reset chain alone for the leakage
+bench, make pixel_count count a window that stops short of its carry as an
+error, and change comments and documents; a run takes longer than was left.

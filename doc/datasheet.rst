@@ -460,7 +460,11 @@ during a spike rows (pd_race) show.
 
 The pixel is drawn as one tile that the array steps at its own size, 58.80
 by 42.37 um (2,491.4 um2, aspect 1.39, a 58.80 um row pitch and a 42.37 um
-column pitch). Each block is drawn by its own Magic script
+column pitch; toktally_pixel.area_um2 of the CI run of commit b4415aa, and
+the tile script's own print of its size). The block sizes below are the
+block scripts' prints, and the transistor counts and the wiring figures of
+this section are from `signoff extract` on the tree of commit 5f8a6ca,
+whose layout the later commits keep. Each block is drawn by its own Magic script
 (layout/comparator.tcl, reset_chain.tcl, mode_decode.tcl and rcm.tcl, on
 the shared rows and primitives of layout/rows.tcl), and
 layout/toktally_pixel.tcl places them and draws the tile's own lines. The

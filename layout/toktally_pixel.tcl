@@ -43,6 +43,14 @@ foreach name $blocks {read_block $name}
 # ring of p+ taps closes round the comparator, and its right side runs on
 # between the front end and the counter memory.
 
+# The margins come from the neighbours' edges: the ring's left side must
+# stand 0.24 um from this column's N-well and from the N-well of the counter
+# memory of the tile to the left (0.1 um from its edge), and the counter
+# memory's top rail must stay 0.18 um from the vss rail of the tile above.
+# The gap's Metal4 lines keep 0.21 um from the front end's slot 44 and from
+# the counter memory's first riser, and their Metal3 stubs 0.26 um from the
+# front end's edge. rcm_y puts the counter memory's lowest Metal3 0.21 um
+# above the vref line.
 set rcm_size    {37.09 37.24}
 set fe_x        0.8
 set fe_width    18.45
@@ -98,6 +106,7 @@ set rcm_columns {7.585 14.965 22.345 29.725 35.875 28.495 21.115 13.735}
 # chain turned over, its vdd rail 0.75 um above the mode decode's; and the
 # comparator on the reset chain's vss rail, inside the ring. Rails that
 # shared a line put one block's N-well too near the other's vss taps.
+# dec_y keeps the mode decoder's 0.5 um supply pads 0.24 um above the vref line.
 set dec_y  5.5
 set rst_y  [expr {$dec_y + [lindex $size(mode_decode) 1] + 0.75 + [lindex $size(reset_chain) 1]}]
 set cmp_y  $rst_y

@@ -574,3 +574,17 @@ capacitor added by hand. They were not kept.
        left the fast 5 mV case firing. A capacitor, or a second stage
        enabled a fixed delay after run as F26 proposes, is still to be
        drawn.
+   * - The leakage bench stopped at 'unknown subckt' on reset_chain in the
+       CI run of commit b4415aa, and its stretch row was not measured
+     - The bench takes the reset chain alone, and once the pixel was listed
+       as one drawn cell the configuration no longer listed the reset
+       chain.
+     - The reset chain is listed again, with its layout, and the bench gave
+       1.42 pA at fast (`signoff sim signoff/toktally.toml leakage --corner
+       fast` on the next commit).
+   * - The tile's first sense pin, a Metal5 pad at the sense line's upper
+       end, would have landed inside the comparator's own vss shield once
+       the comparator moved to the top of the column
+     - The pad was placed at the end of the line nearest the comparator.
+     - The pad sits at the line's lower end, at the reset chain's port, in
+       a window of the sense line's shield.

@@ -109,12 +109,18 @@ completes at its full width or never starts, and every such count moves by
 write.
 
 In power-down with the window open (power_down and gr high) the node is
-free and the comparator off. At
-wake-up a node below the trip level fires once and a node above it does
-not, however close, because MN21 gives back the charge that the input pair
-draws from the node as its tail turns on (design review, F12). The period
-after such a wake-up spike runs up to 7% short while the bias line
-settles. The sequencer never uses this mode, and the model follows it.
+free and the comparator off. At wake-up a node below the trip level fires
+once. A node just above it can also fire once: in the CI run of commit
+b4415aa a node 5 mV above VREF fired one spike at slow, and nodes 5 and
+20 mV above it at fast, although the node stayed 2.2 to 17.6 mV above
+VREF. That spike is not the node crossing the trip level, its cause in the
+comparator is not confirmed (design failure record, section 9), and the
+miss stands in signoff/pending. MN21 is there to give back the charge that
+the input pair draws from the node as its tail turns on (design review,
+F12). The period after a wake-up spike runs up to 8% short (7.80% at fast)
+while the bias line settles. The sequencer never uses this mode. The model
+fires at wake-up only for a node below the trip level, so it does not have
+the extra spike.
 
 When gr rises the reset keeps the node at VC for 13 to 19 ns more, until
 the comparator's tail current has settled, so that the pair's charge comes
@@ -260,8 +266,8 @@ and "RCM" the drawn block extracted alone, and "model" the model with its
 parameters from block runs on the tile. The corners are typ (tt, 1.20 V, 27 C), slow (ss,
 1.08 V, -20 C, worst-case passives), fast (ff, 1.32 V, 85 C, best-case
 passives), sf (1.08 V, -20 C) and fs (1.08 V, 85 C), with VC = 0.95 V and
-VREF = 0.65 V at each. Every figure of this section and of sections 7 and
-9 was made by the CI run of commit b4415aa on 2026-12-24 (`bash .ci/run` on
+VREF = 0.65 V at each. Every figure of this section and of section 9 was
+made by the CI run of commit b4415aa on 2026-12-24 (`bash .ci/run` on
 a clean clone with an empty HOME), except where a row says otherwise. That
 run missed one project row, the wake with the node just above VREF, which
 stands in signoff/pending. The reset switch's leakage was not measured in
@@ -425,7 +431,10 @@ noise from 10 Hz to 10 GHz and refers it to the input by the gain at
 1 kHz. It adds the reset's kT/C on the node's capacitance
 C = Q / (VC - VTRIP) and divides the sum by the node's slope at 1 nA. The
 estimates are given in the following table, beside the shot noise of the
-photocurrent's own charge over one period, sqrt(q / Q).
+photocurrent's own charge over one period, sqrt(q / Q). The table comes
+from the CI run of commit 654b3dc, on the comparator's schematic before it
+was drawn (model record, section 5), and no figure of the drawn comparator
+is in it.
 
 ====================================  ======  ======  ======  ======  ======
 Estimate                              typ     slow    fast    sf      fs

@@ -443,8 +443,8 @@ taken up by later work, named by its subject.
      - No part of the enable waits on the mirror. MN21 acts on run alone,
        and the reset's hold delay is a fixed delay.
      - wake_far at slow and fast: one spike at once, and the period after
-       it within 10% of the next (6 to 7% short while the bias line
-       settles).
+       it within 10% of the next (up to 7.80% short at fast while the
+       bias line settles, CI run of commit b4415aa).
    * - F27
      - The power-down rule allowed single off PMOS across the supply.
      - High
@@ -626,3 +626,6 @@ the design failure record, section 9.
   ideal capacitors. Pixel benches run on the schematics alone stopped at
   'timestep too small', so every pixel figure comes from the extracted
   tile.
+- The datasheet's section 4.1 still promised that a node above the trip
+  level never fires at wake-up, and its noise table named the tile's CI
+  run. It now gives the wake_above miss and the table's own run.

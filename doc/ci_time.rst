@@ -417,7 +417,16 @@ its layout fault, which LVS catches, less than one. The run is past the
 30-minute aim and close to CI's 120-minute limit on 8 cores; it stands in
 signoff/pending as ci_time.
 
-No clean-clone run was made on the commits after b4415aa, which list the
-run's misses in signoff/pending, add the reset chain alone for the leakage
-bench, make pixel_count count a window that stops short of its carry as an
-error, and change comments and documents; a run takes longer than was left.
+The CI run of commit f9aa816 on 2026-12-25 was made the same way, on the
+commits after b4415aa, which list that run's misses in signoff/pending, add
+the reset chain alone for the leakage bench, make pixel_count count a
+window that stops short of its carry as an error, and change comments and
+documents. The whole run took 490 CPU-minutes (user time, from the shell's
+`time`) against the 240 CPU-minute budget, and 87.9 minutes of wall time
+against the 30-minute aim. It ended green, with exit 0: SIGNOFF PASS
+comparator, pixel and rcm, and SIGNOFF OPEN toktally with the same misses,
+each in signoff/pending. Its log gives each check group's wall time:
+toktally's rows 2,679 s and faults 1,768 s, pixel's rows 595 s, rcm's rows
+191 s, and less than 15 s for each layout check. Its bench folders were
+not kept, so no bench-by-bench table was made for it; the 52 CPU-minutes
+less than b4415aa's run are not assigned to any bench.

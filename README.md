@@ -46,9 +46,10 @@ leakage figure, which is noted in its row. Its verdicts were SIGNOFF PASS
 comparator, pixel and rcm, and SIGNOFF FAIL toktally: 51 of 52 rows met,
 with wake_above missed, and 3 of 5 planted faults caught. The miss, the
 fault that it hides (charge_return) and quench_half, which the redrawn
-comparator no longer lets any row see, stand in signoff/pending, so the
-same run on the next commit ends in SIGNOFF OPEN toktally. The run's cost
-misses the project's aim of 240 CPU-minutes and 30 minutes on 8 cores; the
+comparator no longer lets any row see, stand in signoff/pending; the
+clean-clone CI run of commit f9aa816 on 2026-12-25 ended in SIGNOFF OPEN
+toktally with those misses and exit 0 (87.9 minutes, 490 CPU-minutes).
+Both runs' cost misses the project's aim of 240 CPU-minutes and 30 minutes on 8 cores; the
 CI time record gives each bench's share, and the item stands in
 signoff/pending.
 
